@@ -1,0 +1,87 @@
+"""Dose bench: the column undosed and under the dose set, each trimmed."""
+
+import pathlib
+import sys
+
+import sar
+
+# Dose set per device class: gate-series shift (V) and drain-source leakage (A)
+INPUT_NMOS = (0.030, 30e-9)
+MIRROR_NMOS = (0.004, 30e-9)
+PMOS = (0.005, 0.0)
+LEAKAGE_KNEE = 0.05
+
+CLASSES = {
+    "soacol_pixel": {"xmfollower": INPUT_NMOS, "xmselect": INPUT_NMOS},
+    "soacol_ota": {"xminp": INPUT_NMOS, "xminn": INPUT_NMOS, "xmbiasp": MIRROR_NMOS, "xmbiasc": MIRROR_NMOS,
+                   "xmdioden": MIRROR_NMOS, "xmtail": MIRROR_NMOS, "xmmirror_a": MIRROR_NMOS, "xmmirror_b": MIRROR_NMOS},
+    "soacol_sink": {"xmdiode": MIRROR_NMOS, "xmsink": MIRROR_NMOS},
+    "soacol_dac": {"xmreference": MIRROR_NMOS},
+}
+
+
+def dosed(text):
+    """The netlist with each listed NMOS and every PMOS of the column's own cells under the dose set."""
+    lines, cell, count = [], None, 0
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1].lower()
+        elif words and words[0].lower().startswith(".ends"):
+            cell = None
+        shift = None
+        if cell and cell.startswith("soacol_") and len(words) > 5 and words[0][0] in "xX":
+            model = words[5].lower()
+            if model == "sg13_lv_pmos":
+                shift = PMOS
+            elif model == "sg13_lv_nmos":
+                shift = CLASSES.get(cell, {}).get(words[0].lower())
+        if shift is None:
+            lines.append(line)
+            continue
+
+        # Move the gate behind a series source, and put the leakage across drain and source
+        name, drain, gate, source = words[0], words[1], words[2], words[3]
+        lines.append(" ".join([name, drain, f"{gate}_dose_{name}", *words[3:]]))
+        # A higher gate lowers an NMOS threshold and raises a PMOS threshold magnitude
+        lines.append(f"vdose_{name} {gate}_dose_{name} {gate} {shift[0]}")
+        if shift[1]:
+            lines.append(f"bdose_{name} {drain} {source} i={shift[1]}*tanh(v({drain},{source})/{LEAKAGE_KNEE})")
+        count += 1
+    print(f"dose: {count} devices under the dose set", file=sys.stderr)
+    if not count:
+        raise SystemExit("dose: no device of the dose set found in the netlist")
+    return "\n".join(lines)
+
+
+def main():
+    env = sar.environment()
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    plain = env["SIGNOFF_NETLIST"]
+    dosed_netlist = folder / "dosed.spice"
+    dosed_netlist.write_text(dosed(pathlib.Path(plain).read_text()))
+
+    # Trim and read both columns in the same run
+    results = {}
+    for tag, netlist, dose in (("undosed", plain, False), ("dosed", str(dosed_netlist), True)):
+        code = sar.search(env, netlist, tag=f"{tag} ", dose=dose)
+        results[tag] = sar.readout(env, netlist, code, rows=2, tag=tag, dose=dose)
+        results[tag]["code"] = code
+        print(f"dose: {tag} code {code}, offset {results[tag]['reset_mv']:.3f} mV, "
+              f"late {results[tag]['late_mv']:.3f} mV, gain {results[tag]['gain']:.4f}", file=sys.stderr)
+
+    # Hold the dosed column in power-down and watch the line
+    line = sar.simulate(env, str(dosed_netlist), 0, sar.power_down_stimulus(float(env["SIGNOFF_VDD"])), "dosed_down", pd=env["SIGNOFF_VDD"], dose=True)
+    margin = 1e3 * min(float(env["SIGNOFF_VDD"]) - line["line_max"], line["line_min"])
+    print(f"dose: line {line['line_min']:.3f} V to {line['line_max']:.3f} V in power-down", file=sys.stderr)
+
+    shift = 100 * abs(results["dosed"]["gain"] / results["undosed"]["gain"] - 1)
+    offset = sar.larger(results["dosed"]["reset_mv"], results["dosed"]["late_mv"])
+    print(f"offset_mv = {abs(offset):.6g}")
+    print(f"gain_shift_pct = {shift:.6g}")
+    print(f"line_margin_mv = {margin:.6g}")
+    print(f"code_shift = {results['dosed']['code'] - results['undosed']['code']}")
+
+
+if __name__ == "__main__":
+    main()

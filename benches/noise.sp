@@ -1,0 +1,70 @@
+* Soacol readout noise estimate
+.include ../spice/soacol_amp.spice
+
+.param cs=1.1p cf=0.5p
+
+* supplies and references
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref_src vref_drive 0 0.75
+rref vref_drive vref 50
+iref_src 0 vbn 5u
+riref vbn 0 100meg
+vpd pd 0 0
+vpd_n pd_n 0 {vdd}
+vhigh high 0 {vdd}
+
+* pixel held by a noiseless source, so the photodiode's reset noise stays out
+vpix_src pix_drive 0 {vdd-0.1} ac 1
+rpix pix_drive pix 1k noisy=0
+xpixel vdd pix high high col vss soacol_pixel
+xsink vbn pd col vss soacol_sink
+xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
+xrows_select rows vss col vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
+
+* amplifier in the amplify phase, switches driven from dc sources
+vreset_gate reset_gate 0 0
+xamp vdd vss col vref out vbn reset_gate vss vss high vss vss vss vss high pd pd_n soacol_amp
+xload out vss cap_cmim w=25.8u l=25.8u m=1
+
+* set the floating summing node's DC level for the operating point only
+rbias out xamp.sum 1g noisy=0
+
+* OTA input capacitance, from a separate copy
+xcopy vdd vss vref probe copy_out vbn copy_a copy_b pd pd_n soacol_ota
+vprobe probe_drive 0 0.75 ac 1
+rprobe probe_drive probe 1 noisy=0
+
+* temperature for kT
+btemp temperature 0 v=temper
+
+.control
+op
+let kelvin = v(temperature) + 273.15
+
+* amplify phase
+noise v(out) vpix_src dec 20 1k 1g
+setplot noise2
+let amplify = onoise_total
+
+* reset phase, whose noise is frozen on the capacitors
+let gate_high = @vhigh[dc]
+alter vreset_gate dc = $&gate_high
+noise v(out) vpix_src dec 20 1k 1g
+setplot noise4
+let frozen = onoise_total
+
+* input capacitance of the OTA at 1 MHz
+ac lin 1 1meg 1meg
+let cin = abs(imag(i(vprobe)))/(2*pi*1e6)
+
+* sampled kT/C of Cs and Cf, referred to out
+let ktc = 1.380649e-23*kelvin*(1.1e-12 + 0.5e-12)/(0.5e-12)^2
+let refer = (1.1e-12 + cin)/0.5e-12
+let output_uv = 1e6*sqrt(noise2.amplify^2 + (noise4.frozen*refer)^2 + ktc)
+let amplify_uv = 1e6*noise2.amplify
+let frozen_uv = 1e6*noise4.frozen*refer
+let ktc_uv = 1e6*sqrt(ktc)
+let cin_ff = 1e15*cin
+print amplify_uv frozen_uv ktc_uv cin_ff output_uv
+.endc

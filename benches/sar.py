@@ -1,0 +1,187 @@
+"""Trim search on transistors."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BITS = 5
+MIDSCALE = 1 << (BITS - 1)
+STEP_NS = {"preset": 100, "integrate": 700, "strobe": 100}
+LIT_STEP = 0.15
+ROWS = 255
+
+
+def environment():
+    """Corner, files and folder that signoff hands to a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"sar: {', '.join(missing)} not set; run this bench through signoff")
+    return {name: os.environ[name] for name in names}
+
+
+def circuit(netlist, vdd, code, stimulus, pd=0, dose=False):
+    """The amplifier, comparator, pixel and sink, with the trim code on buffered bench sources."""
+    bits = "\n".join(f"vtrim{bit} trim{bit}_drive 0 {vdd if code >> bit & 1 else 0}\n"
+                     f"xtrim{bit} trim{bit} trim{bit}_drive vdd vss sg13g2_buf_1" for bit in range(BITS))
+    return f"""
+.include {netlist}
+.include {ROOT}/spice/soacol_amp.spice
+
+* supplies, references and power-down
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref_src vref_drive 0 0.75
+rref vref_drive vref 50
+iref_src 0 vbn 5u
+riref vbn 0 100meg
+vpd pd 0 {pd}
+xpd_n pd_n pd vdd vss sg13g2_inv_1
+
+* trim code {code}
+{bits}
+
+* pixel, sink, 255 unselected rows
+xpixel vdd pix rst_n sel col vss soacol_pixel
+xsink vbn pd col vss soacol_sink
+xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
+xrows_select rows rows_gate col vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
+{rows_dose(dose)}
+
+* amplifier, comparator and next stage
+xamp vdd vss col vref out vbn reset cal preset line trim0 trim1 trim2 trim3 trim4 pd pd_n soacol_amp
+xcomp vdd vss out vref strobe decision soacol_comp
+xload out vss cap_cmim w=25.8u l=25.8u m=1
+
+* phases through kit buffers
+{stimulus}
+"""
+
+
+def rows_dose(dose):
+    """The unselected rows' select gates at vss, and under the dose set 255 pixels' shift and leakage."""
+    if not dose:
+        return "vrows_gate rows_gate vss 0"
+    leak = ROWS * 30e-9
+    return (f"vrows_gate rows_gate vss 0.03\n"
+            f"brows_select rows col i={leak:g}*tanh(v(rows,col)/0.05)\n"
+            f"brows_follower vdd rows i={leak:g}*tanh(v(vdd,rows)/0.05)")
+
+
+def power_down_stimulus(vdd):
+    """Every phase low with pd high, to watch the column line."""
+    return "\n".join([
+        driven("cal", "0"), driven("preset", "0"), driven("strobe", "0"), driven("line", "0"), driven("reset", "0"),
+        driven("sel", "0"), driven("rst_n", f"{vdd}"),
+        f"vpix_src pix_drive 0 {vdd}\nrpix pix_drive pix 1meg",
+        ".tran 10n 5u",
+        ".control\nrun",
+        "meas tran line_max max v(col) from=1u to=5u",
+        "meas tran line_min min v(col) from=1u to=5u",
+        ".endc",
+    ])
+
+
+def driven(name, wave):
+    return f"v{name} {name}_drive 0 {wave}\nx{name} {name} {name}_drive vdd vss sg13g2_buf_1"
+
+
+def step_stimulus(vdd):
+    """One search step in the calibration set-up: preset, integrate, strobe."""
+    preset_end = STEP_NS["preset"]
+    strobe_start = preset_end + STEP_NS["integrate"]
+    strobe_end = strobe_start + STEP_NS["strobe"]
+    return "\n".join([
+        driven("cal", f"{vdd}"),
+        driven("line", "0"),
+        driven("reset", "0"),
+        driven("preset", f"pwl 0 {vdd} {preset_end}n {vdd} {preset_end + 1}n 0"),
+        driven("strobe", f"pwl 0 0 {strobe_start}n 0 {strobe_start + 1}n {vdd} {strobe_end}n {vdd} {strobe_end + 1}n 0"),
+        driven("sel", f"{vdd}"),
+        driven("rst_n", f"{vdd}"),
+        f"vpix_src pix_drive 0 {vdd}\nrpix pix_drive pix 1meg",
+        f".tran 1n {strobe_end + 50}n",
+        ".control\nrun",
+        f"meas tran decision find v(decision) at={strobe_end + 40}n",
+        f"meas tran integrated find v(out) at={strobe_start}n",
+        ".endc",
+    ])
+
+
+def row_stimulus(vdd, rows):
+    """Released rows of 4 us. With two rows the first is lit, its signal LIT_STEP below the reset level."""
+    phi1, line, reset, pixel = [], [], [], []
+    for row in range(rows):
+        start = 4 * row
+        signal = vdd - (LIT_STEP if rows > 1 and row == 0 else 0)
+        phi1 += [f"{start}u {vdd}", f"{start + 1.2}u {vdd}", f"{start + 1.201}u 0", f"{start + 3.999}u 0"]
+        line += [f"{start}u {vdd}", f"{start + 3.8}u {vdd}", f"{start + 3.801}u 0", f"{start + 3.999}u 0"]
+        reset += [f"{start}u {vdd}", f"{start + 1.4}u {vdd}", f"{start + 1.401}u 0", f"{start + 1.9}u 0", f"{start + 1.901}u {vdd}"]
+        pixel += [f"{start}u {signal}", f"{start + 1.25}u {signal}", f"{start + 1.3}u {vdd}", f"{start + 3.95}u {vdd}"]
+    lines = [
+        driven("cal", "0"), driven("preset", "0"), driven("strobe", "0"), driven("sel", f"{vdd}"),
+        driven("reset", "pwl " + " ".join(phi1)),
+        driven("line", "pwl " + " ".join(line)),
+        driven("rst_n", "pwl " + " ".join(reset)),
+        "vpix_src pix_drive 0 pwl " + " ".join(pixel), "rpix pix_drive pix 1meg",
+        f".tran 2n {4 * rows}u",
+        ".control\nrun",
+    ]
+    for row in range(rows):
+        start = 4 * row
+        lines += [f"meas tran reset{row} find v(out) at={start + 1.19}u",
+                  f"meas tran late{row} find v(out) at={start + 3.75}u",
+                  f"meas tran amplified{row} find v(out) at={start + 3.79}u",
+                  f"meas tran signal{row} find v(pix) at={start + 1.19}u",
+                  f"meas tran level{row} find v(pix) at={start + 3.5}u",
+                  f"meas tran vref{row} find v(vref) at={start + 1.19}u"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def simulate(env, netlist, code, stimulus, name, pd=0, dose=False):
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* Soacol trim {name}\n.include {env['SIGNOFF_HEADER']}\n"
+                    + circuit(netlist, float(env["SIGNOFF_VDD"]), code, stimulus, pd, dose) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    values = {match[1].lower(): float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s+=\s+([-+\d.eE]+)", log)}
+    if done.returncode or re.search(r"(?mi)^\s*error|timestep too small|failed", log):
+        raise SystemExit(f"sar: ngspice failed on {deck}; see {name}.log")
+    return values
+
+
+def search(env, netlist, tag="", dose=False):
+    """Successive approximation, MSB first. A decision high means the trial code over-corrects."""
+    vdd = float(env["SIGNOFF_VDD"])
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        values = simulate(env, netlist, trial, step_stimulus(vdd), f"{tag.strip()}step{bit}", dose=dose)
+        keep = values["decision"] < vdd / 2
+        print(f"sar: {tag}bit {bit}, trial {trial}, out {values['integrated']:.4f} V, {'kept' if keep else 'cleared'}", file=sys.stderr)
+        code = trial if keep else code
+    return code
+
+
+def readout(env, netlist, code, rows, tag="", dose=False):
+    """Offsets of the dark row, and the gain from dark and lit rows where there are two."""
+    values = simulate(env, netlist, code, row_stimulus(float(env["SIGNOFF_VDD"]), rows), f"{tag}rows{code}", dose=dose)
+    # row 0 is lit, the last row is dark
+    dark = rows - 1
+    figures = {"reset_mv": 1e3 * (values[f"reset{dark}"] - values[f"vref{dark}"]),
+               "late_mv": 1e3 * (values[f"late{dark}"] - values[f"vref{dark}"])}
+    if rows > 1:
+        swing = [values[f"reset{row}"] - values[f"amplified{row}"] for row in range(rows)]
+        pixel = [values[f"level{row}"] - values[f"signal{row}"] for row in range(rows)]
+        figures["gain"] = (swing[0] - swing[dark]) / (pixel[0] - pixel[dark])
+    return figures
+
+
+def larger(first, second):
+    return first if abs(first) >= abs(second) else second

@@ -1,0 +1,123 @@
+// Soacol wake and trim controller
+
+`timescale 1ns/1ps
+
+module soacol_ctrl (
+  input  logic [2:0] ins,
+  output logic [9:0] outs
+);
+
+  // Comp level of an over-correcting trial code, which clears the trial bit
+  localparam logic COMP_OVERSHOOT = 1'b1;
+
+  localparam int BIAS_CLOCKS = 20;
+  localparam int STEP_CLOCKS = 9;
+  localparam int STROBE_SLOT = STEP_CLOCKS - 1;
+  localparam int LAST_STEP   = 4;
+
+  // State bit 0 drives cal directly. Every legal transition flips one bit, so done and run
+  // decode without glitches. Pattern 2'b10 is unused and must not stop the clock, because
+  // it can only leave through the next clock edge.
+  typedef enum logic [1:0] {
+    WAIT   = 2'b00,
+    SEARCH = 2'b01,
+    HOLD   = 2'b11
+  } state_t;
+
+  logic clk;
+  logic rst_n;
+  logic comp;
+
+  state_t     state, state_next;
+  logic [4:0] count, count_next;
+  logic [2:0] step, step_next;
+  logic [4:0] trim, trim_next;
+  logic       preset, preset_next;
+  logic       strobe, strobe_next;
+
+  // Unpack inputs
+  assign clk   = ins[0];
+  assign rst_n = ins[1];
+  assign comp  = ins[2];
+
+  // Compute next state
+  always_comb begin
+    state_next = WAIT;
+    count_next = '0;
+    step_next  = '0;
+    trim_next  = '0;
+
+    case (state)
+      WAIT: begin
+        if (count == 5'(BIAS_CLOCKS - 1)) begin
+          state_next = SEARCH;
+          trim_next  = 5'b10000;
+        end else if (count < 5'(BIAS_CLOCKS - 1)) begin
+          count_next = count + 5'd1;
+        end
+      end
+
+      SEARCH: begin
+        if (count < 5'(STROBE_SLOT) && step <= 3'(LAST_STEP)) begin
+          state_next = SEARCH;
+          count_next = count + 5'd1;
+          step_next  = step;
+          trim_next  = trim;
+        end else if (count == 5'(STROBE_SLOT) && step <= 3'(LAST_STEP)) begin
+          trim_next = trim;
+          if (comp == COMP_OVERSHOOT)
+            trim_next[3'(LAST_STEP) - step] = 1'b0;
+
+          if (step == 3'(LAST_STEP)) begin
+            state_next = HOLD;
+          end else begin
+            state_next = SEARCH;
+            step_next  = step + 3'd1;
+            trim_next[3'(LAST_STEP) - step - 3'd1] = 1'b1;
+          end
+        end
+      end
+
+      HOLD: begin
+        state_next = HOLD;
+        trim_next  = trim;
+      end
+
+      default: ;
+    endcase
+  end
+
+  // Decode strobes from next state
+  always_comb begin
+    preset_next = (state_next == WAIT) || (state_next == SEARCH && count_next == '0);
+    strobe_next = (state_next == SEARCH && count_next == 5'(STROBE_SLOT));
+  end
+
+  // Update registers
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state  <= WAIT;
+      count  <= '0;
+      step   <= '0;
+      trim   <= '0;
+      preset <= 1'b1;
+      strobe <= 1'b0;
+    end else begin
+      state  <= state_next;
+      count  <= count_next;
+      step   <= step_next;
+      trim   <= trim_next;
+      preset <= preset_next;
+      strobe <= strobe_next;
+    end
+  end
+
+  // Pack outputs
+  assign outs[0]   = state[0];
+  assign outs[1]   = preset;
+  assign outs[2]   = strobe;
+  assign outs[7:3] = trim;
+  assign outs[8]   = (state == HOLD);
+  assign outs[9]   = (state != HOLD);
+
+endmodule

@@ -1,0 +1,1 @@
+"""Soacol measurement code."""

@@ -1,0 +1,24 @@
+* Soacol controller, co-simulation view
+
+.subckt soacol_ctrl vddc vss clk rst_n comp cal preset strobe trim0 trim1 trim2 trim3 trim4 done run vdd=1.2
+
+* Input bridges
+* Use one threshold at half supply. A band between in_low and in_high makes the bridge emit
+* an unknown level, and Icarus counts 0-x-1 as two rising clock edges.
+abridge_in [clk rst_n comp] [clk_d rst_n_d comp_d] ctrl_in
+.model ctrl_in adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-10 fall_delay=1e-10)
+
+* Verilog model
+* Icarus maps a vector port MSB first, so the bit lists run from ins[2] and outs[9] down.
+actrl [comp_d rst_n_d clk_d]
++ [run_d done_d trim4_d trim3_d trim2_d trim1_d trim0_d strobe_d preset_d cal_d] null ctrl
+.model ctrl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/soacol_ctrl.vvp"] delay=1e-10)
+
+* Output bridges
+* The outputs are ideal sources referred to ground, so vddc and vss only set the pin list.
+abridge_out [cal_d preset_d strobe_d trim0_d trim1_d trim2_d trim3_d trim4_d done_d run_d]
++ [cal preset strobe trim0 trim1 trim2 trim3 trim4 done run] ctrl_out
+.model ctrl_out dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15
++ t_rise=1e-9 t_fall=1e-9)
+
+.ends soacol_ctrl

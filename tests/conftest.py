@@ -1,0 +1,10 @@
+"""Test setup for the soacol package."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Import soacol from this checkout
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
