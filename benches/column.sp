@@ -65,5 +65,5 @@ let wake_offset_mv = 1000*(lit_reset - vref_row)
 print offset gain wake_offset_mv
 set wr_singlescale
 set wr_vecnames
-wrdata column.data v(out) v(vref) v(ready) v(iref) v(xcolumn.xamp.xota.vbp) v(xcolumn.xamp.xota.vcp) v(xcolumn.xamp.xota.vcn) v(xcolumn.xamp.xdac.vbd)
+wrdata column.data v(out) v(vref) v(pix) v(ready) v(iref) v(xcolumn.xamp.xota.vbp) v(xcolumn.xamp.xota.vcp) v(xcolumn.xamp.xota.vcn) v(xcolumn.xamp.xdac.vbd)
 .endc

@@ -11,12 +11,12 @@ C {lab_pin.sym} 140 0 0 0 {name=l_Mdiode_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 180 30 0 1 {name=l_Mdiode_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 0 0 1 {name=l_Mdiode_B sig_type=std_logic lab=vss}
 T {5 uA reference, weak inversion for about 0.1 V saturation voltage} 200 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Msink l=2u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Msink l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l_Msink_D sig_type=std_logic lab=col}
 C {lab_pin.sym} 500 0 0 0 {name=l_Msink_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 30 0 1 {name=l_Msink_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=l_Msink_B sig_type=std_logic lab=vss}
-T {three reference units, 15 uA. L 2 um for output resistance and dose} 560 40 0 0 0.2 0.2 {layer=8}
+T {four reference units, 20 uA, so the other rows' dose leakage moves the follower current less. L 2 um for dose} 560 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=Mcap1 l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l_Mcap1_D sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 0 0 0 {name=l_Mcap1_G sig_type=std_logic lab=vbn}

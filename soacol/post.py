@@ -107,7 +107,7 @@ def run_recover(args):
 
 
 def run_wake(args):
-    data = wrdata.read(args.file, [args.out, args.ref, *args.bias])
+    data = wrdata.read(args.file, [args.out, args.ref, args.pix, *args.bias])
     time = time_scale(data, args.file)
     figures = {}
 
@@ -127,17 +127,44 @@ def run_wake(args):
     if abs(offset) > args.limit:
         note(f"no wake time: the output is not calibrated, offset {offset:.3f} mV exceeds {args.limit:g} mV")
         return figures
-    # Express the band as a share of this row's step
-    before = data[args.out][int(np.argmin(np.abs(time - args.edge)))]
-    after = data[args.out][int(np.argmin(np.abs(time - args.end)))]
-    share = args.band / max(abs(after - before), 1e-9)
     try:
-        settle = measure.settling_time(time, data[args.out], args.edge, tolerance=share, t_final=args.end)
+        settle = tracking_time(time, data[args.out], data[args.pix], args.sample, args.edge, args.end, args.band)
     except ValueError as error:
         note(f"no wake time: {error}")
         return figures
     figures["wake_us"] = 1e6 * (args.edge + settle - args.pd_fall)
     return figures
+
+
+def tracking_time(time, out, pix, sample, edge, end, band):
+    """Time after the edge from which out follows its pixel within band.
+
+    The pixel keeps drifting after its reset, and out follows it with the row's gain, so the error
+    is taken against the final output moved by that drift.
+    """
+    def at(signal, moment):
+        return float(np.interp(moment, time, signal))
+
+    gain = (at(out, sample) - at(out, end)) / (at(pix, end) - at(pix, sample))
+    window = (time >= edge) & (time <= end)
+    late = time[window]
+    tracked = out[window] + gain * pix[window]
+
+    # Take the final level from the last 2 % of the window, which must lie inside the band
+    tail = late >= end - 0.02 * (end - edge)
+    error = tracked - tracked[tail].mean()
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if not outside.size:
+        return 0.0
+    last = outside[-1]
+    if tail[last] or last >= late.size - 1:
+        raise ValueError(f"the output does not follow its pixel within {1e3 * band:g} mV by {end:g} s")
+    note(f"row gain {gain:.4f}, error {1e3 * error[last]:.3f} mV at {late[last]:g} s")
+
+    # Interpolate the crossing of the band
+    first, second = abs(error[last]), abs(error[last + 1])
+    share = (first - band) / (first - second) if first != second else 0.0
+    return late[last] + share * (late[last + 1] - late[last]) - edge
 
 
 def bias_label(name):
@@ -190,6 +217,7 @@ def parser():
     wake.add_argument("file")
     wake.add_argument("--out", required=True, help="column of the output (V)")
     wake.add_argument("--ref", required=True, help="column of vref (V)")
+    wake.add_argument("--pix", required=True, help="column of the pixel (V)")
     wake.add_argument("--pd-fall", type=spice_number, required=True, help="time pd falls (s)")
     wake.add_argument("--sample", type=spice_number, required=True, help="end of the first released reset phase (s)")
     wake.add_argument("--edge", type=spice_number, required=True, help="pixel reset edge of that row (s)")

@@ -1,0 +1,74 @@
+"""Power bench: power-down current and active power of the whole column."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"power: {', '.join(missing)} not set; run this bench through signoff")
+    return {name: os.environ[name] for name in names}
+
+
+def column_body(controller):
+    """The column bench's circuit and stimulus, with the given controller view and no control block."""
+    text = (ROOT / "benches/column.sp").read_text()
+    text = re.sub(r"(?ms)^\.control.*?^\.endc\s*", "", text.split("\n", 1)[1])
+    text = re.sub(r"(?m)^\.(tran|save)\b.*$", "", text)
+    text = text.replace("../spice/soacol_ctrl_cosim.spice", str(controller))
+    return text.replace(".include ../", f".include {ROOT}/")
+
+
+def simulate(env, name, body):
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* Soacol power, {name}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode or re.search(r"(?mi)^\s*error|timestep too small|failed", log):
+        raise SystemExit(f"power: ngspice failed on {deck}; see {name}.log")
+    return {match[1].lower(): float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s+=\s+([-+\d.eE]+)", log)}
+
+
+def main():
+    env = environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+
+    # Hold pd high with the clock and rows running, the controller as kit cells behind its header
+    down = column_body(ROOT / "build/ctrl/soacol_ctrl_cells.spice")
+    down = re.sub(r"(?m)^vpd pd_drive 0 .*$", "vpd pd_drive 0 {vdd}", down)
+    down = re.sub(r"(?m)^iphoto .*$", "", down)
+    down += "\n.tran 2n 3u\n.save i(vdd)\n.control\nrun\nmeas tran down_current avg i(vdd) from=1u to=3u\n.endc\n"
+    figures = {"down_ua": -1e6 * simulate(env, "down", down)["down_current"]}
+    print(f"power: {figures['down_ua']:.4f} uA in power-down", file=sys.stderr)
+
+    # Wake with the co-simulated controller and average one whole dark row after the hand-over
+    link = folder / "soacol_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/ctrl/soacol_ctrl.vvp")
+    view = folder / "soacol_ctrl_cosim.spice"
+    view.write_text((ROOT / "spice/soacol_ctrl_cosim.spice").read_text().replace("$ROOT/build/ctrl/soacol_ctrl.vvp", "./soacol_ctrl.vvp"))
+    active = column_body(view)
+    active += ("\n.tran 2n 16u\n.save i(vdd) v(ready)\n.control\nrun\nmeas tran ready_at when v(ready)=0.6 rise=1\n"
+               "meas tran active_current avg i(vdd) from=12u to=16u\n.endc\n")
+    values = simulate(env, "active", active)
+    if not values.get("ready_at", 0) < 12e-6:
+        raise SystemExit("power: the column was not released before the row that is averaged")
+    figures["active_uw"] = -1e6 * values["active_current"] * vdd
+    print(f"power: {figures['active_uw']:.2f} uW in the row after the hand-over", file=sys.stderr)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

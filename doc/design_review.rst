@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan of the column was reviewed before design work, and again later from a second reading of
+the plan and the specification. Each case below held for the plan. The last column names the bench
+or run that covers it, or says that the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - With pd high and clk running at ff_hot, a controller on vdd draws about 8 uA of clock power
+       plus its leakage, and a co-simulated controller hides it
+     - high
+     - The controller sits in its own vddc domain behind a stacked PMOS header, with an always-on
+       clock gate, output clamps and a two-flop synchroniser. It stops its own clock after the trim
+     - power bench at every corner with the synthesised controller as kit cells (see pending)
+   * - Wake counted to ready, and a hand-over in the middle of a row corrupts the first row
+     - high
+     - Steps of 9 clocks, hand-over at the first rising phi1 after done, wake timed to the first
+       released row settled
+     - column bench, which hands over inside a row and prints wake_us
+   * - The search truncates, and the comparator was budgeted at one sigma
+     - medium
+     - A fixed unit on trim_b rounds the search to half a step. The comparator's offset sigma is
+       2.6 mV and is divided by the open-loop gain of the integration
+     - trim bench, 20 mismatch samples at three corners
+   * - Row edges during cal reach the summing node through Cs
+     - medium
+     - Cs's line plate is parked on vref during cal, and the switches at vref are transmission gates
+     - column bench, which toggles sel and rst_n throughout the trim
+   * - The dose leakage of 255 rows has no return path in power-down
+     - medium
+     - The injected leakage is I_leak tanh(Vds / 50 mV)
+     - dose bench, which prints the line's margin to the rails in power-down
+   * - The select device in triode breaks INL and the dose gain
+     - high
+     - Select device 12 times the follower's W/L, 4 mV drop at ff_hot
+     - inl bench at ss_cold, dose bench
+   * - The DAC's PMOS bias cannot start within the bias wait
+     - high
+     - 1.44 uA reference with 0.3 pF on vbd
+     - column bench, which prints each bias node's settled time (0.4 to 0.85 us against a 2 us wait)
+   * - Cascode biases with 10 pF miss the bias wait
+     - medium
+     - 0.4 pF on each cascode bias, 5 pF on vbn only
+     - as above
+   * - A controller with no reset but pd, and pd released near a clock edge
+     - medium
+     - Reset asserted by pd and released by a two-flop synchroniser, unused states return to the wait
+     - column bench. The Icarus reset test is not built yet
+   * - 10 pF on vbn makes the strike recovery too slow
+     - low
+     - 5 pF on vbn
+     - strike bench at three corners
+   * - The noise estimate missed the OTA noise frozen at the end of reset
+     - low
+     - A second .noise run in the reset set-up, referred by (Cs + Cin) / Cf
+     - noise bench
+   * - A code trimmed at one temperature no longer holds 2 mV at the other, because the DAC corrects
+       by a current and gm falls with temperature
+     - medium
+     - A trim run that keeps the code from one temperature limit and reads at the other, and a
+       datasheet limit on the temperature change between wakes
+     - not built yet (pending)
+   * - The wake row passes with the column left uncalibrated, for example with the comparator's sign
+       reversed
+     - high
+     - The column bench unbalances the input pair by 4 mV (positive at tt and ff_hot, negative at
+       ss_cold), reads the offset after the wake and gives no wake figure above 2 mV
+     - column bench
+   * - The offset benches miss the reset switch's charge injection, because they read with the
+       switch closed
+     - medium
+     - The trim and dose benches also read out minus vref late in the amplify phase with the pixel
+       held, and report the larger magnitude
+     - trim and dose benches
