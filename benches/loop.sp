@@ -15,7 +15,7 @@ vhigh high 0 {vdd}
 vpix pix_drive 0 {vdd-0.1}
 rpix pix_drive pix 1k
 xpix vdd pix high high col vss soacol_pixel
-xsink vbn pd col vss soacol_sink
+xsink vbn pd pd_n col vss soacol_sink
 
 * amplifier from its leaves, loop broken at the OTA output
 xota vdd vss vref sum ota_out vbn fold_a fold_b pd pd_n soacol_ota

@@ -18,7 +18,7 @@ vhigh high 0 {vdd}
 vpix_src pix_drive 0 {vdd-0.1} ac 1
 rpix pix_drive pix 1k noisy=0
 xpixel vdd pix high high col vss soacol_pixel
-xsink vbn pd col vss soacol_sink
+xsink vbn pd pd_n col vss soacol_sink
 xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
 xrows_select rows vss col vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
 

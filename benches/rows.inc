@@ -28,7 +28,7 @@ vsel sel 0 {vdd}
 * pixel driven through 1 Mohm, sink, 255 unselected rows
 rpix pix_drive pix 1meg
 xpixel vdd pix rst_n sel col vss soacol_pixel
-xsink vbn pd col vss soacol_sink
+xsink vbn pd pd_n col vss soacol_sink
 xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
 xrows_select rows vss col vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
 xline_wire col vss cparasitic C=500f

@@ -46,7 +46,7 @@ xpd_n pd_n pd vdd vss sg13g2_inv_1
 
 * pixel, sink, 255 unselected rows
 xpixel vdd pix rst_n sel col vss soacol_pixel
-xsink vbn pd col vss soacol_sink
+xsink vbn pd pd_n col vss soacol_sink
 xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
 xrows_select rows rows_gate col vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
 {rows_dose(dose)}
@@ -142,10 +142,12 @@ def row_stimulus(vdd, rows):
     return "\n".join(lines)
 
 
-def simulate(env, netlist, code, stimulus, name, pd=0, dose=False):
+def simulate(env, netlist, code, stimulus, name, pd=0, dose=False, temp=None):
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* Soacol trim {name}\n.include {env['SIGNOFF_HEADER']}\n"
+    # A later .temp overrides the corner's own
+    moved = f".temp {temp}\n" if temp is not None else ""
+    deck.write_text(f"* Soacol trim {name}\n.include {env['SIGNOFF_HEADER']}\n{moved}"
                     + circuit(netlist, float(env["SIGNOFF_VDD"]), code, stimulus, pd, dose) + "\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -156,22 +158,22 @@ def simulate(env, netlist, code, stimulus, name, pd=0, dose=False):
     return values
 
 
-def search(env, netlist, tag="", dose=False):
+def search(env, netlist, tag="", dose=False, temp=None):
     """Successive approximation, MSB first. A decision high means the trial code over-corrects."""
     vdd = float(env["SIGNOFF_VDD"])
     code = 0
     for bit in reversed(range(BITS)):
         trial = code | 1 << bit
-        values = simulate(env, netlist, trial, step_stimulus(vdd), f"{tag.strip()}step{bit}", dose=dose)
+        values = simulate(env, netlist, trial, step_stimulus(vdd), f"{tag.strip()}step{bit}", dose=dose, temp=temp)
         keep = values["decision"] < vdd / 2
         print(f"sar: {tag}bit {bit}, trial {trial}, out {values['integrated']:.4f} V, {'kept' if keep else 'cleared'}", file=sys.stderr)
         code = trial if keep else code
     return code
 
 
-def readout(env, netlist, code, rows, tag="", dose=False):
+def readout(env, netlist, code, rows, tag="", dose=False, temp=None):
     """Offsets of the dark row, and the gain from dark and lit rows where there are two."""
-    values = simulate(env, netlist, code, row_stimulus(float(env["SIGNOFF_VDD"]), rows), f"{tag}rows{code}", dose=dose)
+    values = simulate(env, netlist, code, row_stimulus(float(env["SIGNOFF_VDD"]), rows), f"{tag}rows{code}", dose=dose, temp=temp)
     # row 0 is lit, the last row is dark
     dark = rows - 1
     figures = {"reset_mv": 1e3 * (values[f"reset{dark}"] - values[f"vref{dark}"]),

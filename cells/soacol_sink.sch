@@ -14,7 +14,7 @@ T {5 uA reference, weak inversion for about 0.1 V saturation voltage} 200 40 0 0
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Msink l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l_Msink_D sig_type=std_logic lab=col}
 C {lab_pin.sym} 500 0 0 0 {name=l_Msink_G sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 540 30 0 1 {name=l_Msink_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 30 0 1 {name=l_Msink_S sig_type=std_logic lab=stack}
 C {lab_pin.sym} 540 0 0 1 {name=l_Msink_B sig_type=std_logic lab=vss}
 T {four reference units, 20 uA, so the other rows' dose leakage moves the follower current less. L 2 um for dose} 560 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=Mcap1 l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -35,7 +35,14 @@ C {lab_pin.sym} 1580 0 0 0 {name=l_Mdown_G sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1620 30 0 1 {name=l_Mdown_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l_Mdown_B sig_type=std_logic lab=vss}
 T {pulls vbn to vss in power-down, iref then flows to vss} 1640 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 0 0 0 {name=Mcut l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -30 0 1 {name=l_Mcut_D sig_type=std_logic lab=stack}
+C {lab_pin.sym} 1940 0 0 0 {name=l_Mcut_G sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 1980 30 0 1 {name=l_Mcut_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 0 0 1 {name=l_Mcut_B sig_type=std_logic lab=vss}
+T {stacks a second off device under the sink in power-down, 1 mV drop at 20 uA} 2000 40 0 0 0.2 0.2 {layer=8}
 C {iopin.sym} -160 -200 0 0 {name=p1 lab=vbn}
 C {ipin.sym} -160 -170 0 0 {name=p2 lab=pd}
-C {iopin.sym} -160 -140 0 0 {name=p3 lab=col}
-C {iopin.sym} -160 -110 0 0 {name=p4 lab=vss}
+C {ipin.sym} -160 -140 0 0 {name=p3 lab=pd_n}
+C {iopin.sym} -160 -110 0 0 {name=p4 lab=col}
+C {iopin.sym} -160 -80 0 0 {name=p5 lab=vss}

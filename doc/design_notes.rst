@@ -73,6 +73,17 @@ clk running), and the active power from a wake with the co-simulated controller,
 current. The stopped controller's own leakage (about 15 nA at tt on transistors, from a run of the
 controller alone) is left out of the active figure, and the case stays in ``signoff/pending``.
 
+Power-down current at ff_hot
+----------------------------
+The first power run gave 1.76 uA at ff_hot against 1 uA (power bench, schematic). Separate supplies
+on each block showed 0.99 uA in the pixel, 0.38 uA in the always-on kit cells, 0.24 uA in the
+amplifier and 0.05 uA in the comparator. The row driver keeps toggling sel in power-down, so the
+pixel's follower drove the column line and the sink's off current (32 um at Vgs = 0) carried it to
+ground. A second NMOS (32/0.5 um, gate pd_n) now sits under the sink, so two off devices are stacked
+in power-down. The current fell to 1.17 uA, still above the limit: the pixel still gives 0.41 uA
+while sel is high, because the column line's junction leakage (256 select devices) must be fed, and
+the always-on kit cells give 0.38 uA. The row stays in ``signoff/pending``.
+
 Comparator latch loading
 ------------------------
 Driving the NAND latch straight from the StrongARM outputs loaded the two sides differently with the
@@ -83,4 +94,8 @@ Open misses
 -----------
 These are recorded in ``signoff/pending`` with their best figures:
 
-- The strike recovery is 629 ns at tt against 500 ns (strike bench, schematic).
+- A code found at one temperature limit and read at the other leaves up to 3.5 mV (drift bench,
+  schematic, 20 samples at tt, 6 above 2 mV). The trim corrects by a current, and the input pair's gm
+  falls as temperature rises, so the correction does not track the threshold offset.
+- The strike recovery is 635 to 737 ns over the three corners against 500 ns (strike bench,
+  schematic, worst at ff_hot). vbn dips by about 0.2 V and recovers through the 5 pF.

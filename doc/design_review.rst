@@ -18,7 +18,8 @@ or run that covers it, or says that the part is not built yet.
      - high
      - The controller sits in its own vddc domain behind a stacked PMOS header, with an always-on
        clock gate, output clamps and a two-flop synchroniser. It stops its own clock after the trim
-     - power bench at every corner with the synthesised controller as kit cells (see pending)
+     - power bench at every corner with the synthesised controller as kit cells. It misses at
+       ff_hot (1.17 uA) and stays pending
    * - Wake counted to ready, and a hand-over in the middle of a row corrupts the first row
      - high
      - Steps of 9 clocks, hand-over at the first rising phi1 after done, wake timed to the first
@@ -66,7 +67,8 @@ or run that covers it, or says that the part is not built yet.
      - medium
      - A trim run that keeps the code from one temperature limit and reads at the other, and a
        datasheet limit on the temperature change between wakes
-     - not built yet (pending)
+     - drift bench, 20 samples at tt. It misses, 3.5 mV worst, and stays pending until the
+       datasheet gives the temperature change after which pd must be cycled
    * - The wake row passes with the column left uncalibrated, for example with the comparator's sign
        reversed
      - high

@@ -39,7 +39,7 @@ xphase_line amp_line row released vdd vss sg13g2_and2_1
 
 * analog
 xpixel vdd pix rst_n sel col vss soacol_pixel
-xsink iref pd col vss soacol_sink
+xsink iref pd pd_n col vss soacol_sink
 xamp vdd vss col vref out iref amp_reset amp_cal amp_preset amp_line trim0 trim1 trim2 trim3 trim4 pd pd_n soacol_amp
 xcomp vdd vss out vref strobe comp soacol_comp
 
