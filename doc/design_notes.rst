@@ -82,7 +82,10 @@ pixel's follower drove the column line and the sink's off current (32 um at Vgs 
 ground. A second NMOS (32/0.5 um, gate pd_n) now sits under the sink, so two off devices are stacked
 in power-down. The current fell to 1.17 uA, still above the limit: the pixel still gives 0.41 uA
 while sel is high, because the column line's junction leakage (256 select devices) must be fed, and
-the always-on kit cells give 0.38 uA. The row stays in ``signoff/pending``.
+the always-on kit cells give 0.38 uA. A third run, with the row driver idle in power-down (sel low,
+rst_n high), gave 1.02 uA at ff_hot, so the row driver's activity is not the main cause. The power
+bench keeps the rows running in power-down, and the row stays in ``signoff/pending``. The next
+candidates are the always-on cells (22 kit cells on vdd) and the amplifier's off leakage.
 
 Comparator latch loading
 ------------------------
@@ -97,5 +100,5 @@ These are recorded in ``signoff/pending`` with their best figures:
 - A code found at one temperature limit and read at the other leaves up to 3.5 mV (drift bench,
   schematic, 20 samples at tt, 6 above 2 mV). The trim corrects by a current, and the input pair's gm
   falls as temperature rises, so the correction does not track the threshold offset.
-- The strike recovery is 635 to 737 ns over the three corners against 500 ns (strike bench,
+- The strike recovery is 634 to 731 ns over the three corners against 500 ns (strike bench,
   schematic, worst at ff_hot). vbn dips by about 0.2 V and recovers through the 5 pF.

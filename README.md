@@ -50,11 +50,37 @@ raises done and stops its own clock.
 
 ## Results
 
-Every figure below is a schematic figure (leaf cells netlisted from xschem, no layout yet), from
-the whole `signoff run signoff/soacol.toml` recorded in `doc/results.md`. A row marked pending is
-listed in `signoff/pending` with its reason.
+Every figure below is a schematic figure (leaf cells netlisted from xschem, no layout yet) from the
+last whole run of `make test`, which runs `signoff run signoff/soacol.toml` at tt, ss_cold
+(ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). A row marked pending is listed in
+`signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row | Limit | Figure (worst) | Corner | Status |
+| --- | --- | --- | --- | --- |
+| Column gain, typical | 1.65 to 2.0 V/V | 1.751 | tt | met |
+| Column gain, every corner | 1.55 to 2.05 V/V | 1.740 to 1.758 | all | met |
+| Wake, power-down to the first settled row, controller acting | 10 us | 9.44 us | ss_cold | met |
+| Phase margin, amplify phase | 60 deg | 89.2 deg | ff_hot | met |
+| Readout noise, .noise estimate plus kT/C | 600 uV | 529 uV | ff_hot | met |
+| Linear range (INL within 1 %) | 200 mV | 300 mV (the whole sweep) | ss_cold | met |
+| INL over 200 mV | 1 % | 0.064 % | ss_cold | met |
+| Offset after trim, 20 samples | 2 mV | 0.85 mV | ff_hot | met |
+| Offset before trim, 20 samples (reported) | none | 5.35 mV | | reported |
+| Settling to 0.1 % into 1 pF | 1000 ns | 856 ns | ss_cold | met |
+| Active power | 100 uW | 61.7 uW | tt | met |
+| Power-down current | 1 uA | 1.17 uA | ff_hot | missed, pending |
+| Offset after recalibration under dose, 20 samples | 2 mV | 0.86 mV | ff_hot | met |
+| Gain shift under dose | 1 % | 0.80 % | ff_hot | met |
+| Strike recovery (stretch) | 500 ns | 731 ns | ff_hot | missed, pending |
+| Offset with the code trimmed at the other temperature limit, 20 samples | 2 mV | 3.58 mV | tt | missed, pending |
+| Model against transistors, fixed-pattern noise | 2 %, 0.5 mV | not built | | pending |
+| Controller bench, reset test and flow | | not built | | pending |
+
+The active power is taken with the co-simulated controller, which draws no current once it has
+stopped (see the design notes). The wake figure is timed from the falling pd to the first released
+row whose output follows its pixel within 0.37 mV (0.1 % of the 370 mV span), and it is given only
+when the offset read after the wake is within 2 mV. The column bench unbalances the input pair by
+4 mV for that purpose.
 
 ## Use
 
