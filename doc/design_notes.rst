@@ -4,6 +4,25 @@ Design notes
 Each entry is a failure met while the first cut was built, with its cause and the fix that was
 made. Figures come from schematic runs of ``signoff sim`` on the benches named.
 
+Changes to the architecture
+---------------------------
+The block names, bench names and figure names are kept. These parts differ from the first
+architecture, each for the reason given in its own note or here:
+
+- Cs is 1.1 pF, a charge gain of 2.2 (follower gain of 0.82).
+- The OTA's folding sources carry 12 uA each (folding node collapse).
+- The sink carries 20 uA and has a stacked power-down switch (dose gain shift, power-down current).
+- The DAC's reference is 1.44 uA, 32 units of 45 nA, so one step is about 0.65 mV at tt and the
+  range still covers the raw offset at ss_cold.
+- soacol_column has a col pin, where the other rows of the column attach, and its iref pin is vbn.
+- The controller is instantiated inside soacol_column as soacol_ctrl. A bench includes one of two
+  views: the co-simulated RTL (spice/soacol_ctrl_cosim.spice) or the synthesised kit cells
+  (build/ctrl/soacol_ctrl_cells.spice).
+- The hand-over is a kit flip-flop clocked by phi1 in the always-on logic, so the controller can stop
+  its clock at done. Its output is the ready pin.
+- phi2 keeps Cs on the column line between the reset and the next stage's sample. Cs is off the
+  line between rows.
+
 Folding node collapse
 ---------------------
 The first OTA had 7 uA folding sources against a 10 uA tail, as budgeted. Its operating point
@@ -21,7 +40,7 @@ after the left NMOS cascode of the mirror was found with 35 mV across it.
 
 Follower gain of 0.82
 ---------------------
-The plan expected a source-follower gain near 0.92. On the kit the best size (2/0.5 um at 15 uA)
+The first budget assumed a source-follower gain near 0.92. On the kit the best size (2/0.5 um at 15 uA)
 gives 0.82 at every corner, because of body effect. A charge gain of 2 would put the column gain at
 1.64, below the typical window. Cs is 1.1 pF against Cf of 0.5 pF, so the column gain is 1.74 to 1.77
 (column bench, schematic, all three corners) and the output span for 200 mV stays near 370 mV.

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the column was reviewed before design work, and again later from a second reading of
-the plan and the specification. Each case below held for the plan. The last column names the bench
+The column's architecture was reviewed before design work, and again later against the
+specification. Each case below held for the architecture as first set out. The last column names the bench
 or run that covers it, or says that the part is not built yet.
 
 .. list-table::
