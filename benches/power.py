@@ -1,20 +1,12 @@
 """Power bench: power-down current and active power of the whole column."""
 
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
+import sar
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"power: {', '.join(missing)} not set; run this bench through signoff")
-    return {name: os.environ[name] for name in names}
 
 
 def column_body(controller):
@@ -27,19 +19,12 @@ def column_body(controller):
 
 
 def simulate(env, name, body):
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* Soacol power, {name}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or re.search(r"(?mi)^\s*error|timestep too small|failed", log):
-        raise SystemExit(f"power: ngspice failed on {deck}; see {name}.log")
-    return {match[1].lower(): float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s+=\s+([-+\d.eE]+)", log)}
+    return sar.run_deck(env, name, f"* Soacol power, {name}\n.include {env['SIGNOFF_HEADER']}\n"
+                        f".include {env['SIGNOFF_NETLIST']}\n{body}\n.end\n")
 
 
 def main():
-    env = environment()
+    env = sar.environment()
     vdd = float(env["SIGNOFF_VDD"])
     folder = pathlib.Path(env["SIGNOFF_DIR"])
 

@@ -142,20 +142,24 @@ def row_stimulus(vdd, rows):
     return "\n".join(lines)
 
 
-def simulate(env, netlist, code, stimulus, name, pd=0, dose=False, temp=None):
+def run_deck(env, name, text):
+    """Write a deck into the run folder, run it, and return its printed figures. Any ngspice error stops the bench."""
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     deck = folder / f"{name}.sp"
-    # A later .temp overrides the corner's own
-    moved = f".temp {temp}\n" if temp is not None else ""
-    deck.write_text(f"* Soacol trim {name}\n.include {env['SIGNOFF_HEADER']}\n{moved}"
-                    + circuit(netlist, float(env["SIGNOFF_VDD"]), code, stimulus, pd, dose) + "\n.end\n")
+    deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    values = {match[1].lower(): float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s+=\s+([-+\d.eE]+)", log)}
     if done.returncode or re.search(r"(?mi)^\s*error|timestep too small|failed", log):
-        raise SystemExit(f"sar: ngspice failed on {deck}; see {name}.log")
-    return values
+        raise SystemExit(f"ngspice failed on {deck}; see {name}.log")
+    return {match[1].lower(): float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s+=\s+([-+\d.eE]+)", log)}
+
+
+def simulate(env, netlist, code, stimulus, name, pd=0, dose=False, temp=None):
+    # A later .temp overrides the corner's own
+    moved = f".temp {temp}\n" if temp is not None else ""
+    return run_deck(env, name, f"* Soacol trim {name}\n.include {env['SIGNOFF_HEADER']}\n{moved}"
+                    + circuit(netlist, float(env["SIGNOFF_VDD"]), code, stimulus, pd, dose) + "\n.end\n")
 
 
 def search(env, netlist, tag="", dose=False, temp=None):
