@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with its cause and the fix that was
-made. Figures come from schematic runs of ``signoff sim`` on the benches named.
+made. Every figure is from the schematics. Where a bench is named, the figure comes from
+``signoff sim`` or the whole run on that bench. Figures marked bench-top come from standalone
+ngspice runs of the cells during design, which are not committed.
 
 Changes to the architecture
 ---------------------------
@@ -35,8 +37,8 @@ OTA gain of 45 dB
 -----------------
 The PMOS cascode bias left 0.1 V across the cascode at vref, so its gm/gds was 7. The vcp diode was
 made stronger (1/2 um), which puts the folding nodes about 0.18 V below vdd, and every cascode now has
-L of 2 um. The open-loop gain rose to 61 dB into 1.5 pF at tt. The vcn diode was widened to 1.5/4 um
-after the left NMOS cascode of the mirror was found with 35 mV across it.
+L of 2 um. The open-loop gain rose to 61 dB into 1.5 pF at tt (bench-top). The vcn diode was widened to 1.5/4 um
+after the left NMOS cascode of the mirror was found with 35 mV across it (bench-top).
 
 Follower gain of 0.82
 ---------------------
@@ -48,14 +50,14 @@ gives 0.82 at every corner, because of body effect. A charge gain of 2 would put
 Pixel kick and drift after reset
 --------------------------------
 With 2 ns reset edges the PMOS reset left pix 30 mV above vdd, and pix then drifted back by leakage
-(0.3 mV/us at tt, several mV/us at ff_hot). The output followed, so a plain 0.1 % settling figure
+(0.3 mV/us at tt bench-top, several mV/us at ff_hot on the column bench). The output followed, so a plain 0.1 % settling figure
 never closed. The reset device was narrowed to 0.3 um, and the wake figure is timed on the output
 following its own pixel (``tracking_time`` in the post step), so the pixel's dark drift is not taken
 for amplifier settling.
 
 Photodiode model
 ----------------
-The kit's dantenna diode used as the photodiode leaked about 150 pA at tt and discharged pix by
+The kit's dantenna diode used as the photodiode leaked about 150 pA at tt (bench-top) and discharged pix by
 several mV per microsecond. The benches model the photodiode as a 30 fF MIM capacitor with a
 photocurrent source.
 
@@ -89,7 +91,7 @@ option tried (gear and trap, reltol 1e-3, gmin and abstol, a 0.5 ns step, a slow
 The same failure was seen on the controller alone with its comparator input held low. The power
 bench therefore takes the power-down current with the controller on transistors (its header off,
 clk running), and the active power from a wake with the co-simulated controller, which draws no
-current. The stopped controller's own leakage (about 15 nA at tt on transistors, from a run of the
+current. The stopped controller's own leakage (about 15 nA at tt on transistors, from a bench-top run of the
 controller alone) is left out of the active figure, and the case stays in ``signoff/pending``.
 
 Power-down current at ff_hot
@@ -109,8 +111,8 @@ candidates are the always-on cells (22 kit cells on vdd) and the amplifier's off
 Comparator latch loading
 ------------------------
 Driving the NAND latch straight from the StrongARM outputs loaded the two sides differently with the
-latch state and gave 7 mV of systematic offset. Two inverters on each side now drive the latch, and
-the systematic offset is below 0.1 mV.
+latch state and gave 7 mV of systematic offset (bench-top). Two inverters on each side now drive the latch, and
+the systematic offset is below 0.1 mV (bench-top, tt, no mismatch).
 
 Open misses
 -----------

@@ -28,7 +28,7 @@ or run that covers it, or says that the part is not built yet.
    * - The search truncates, and the comparator was budgeted at one sigma
      - medium
      - A fixed unit on trim_b rounds the search to half a step. The comparator's offset sigma is
-       2.6 mV and is divided by the open-loop gain of the integration
+       2.6 mV (20 seeds at tt in a standalone run, not a committed bench) and is divided by the open-loop gain of the integration
      - trim bench, 20 mismatch samples at three corners
    * - Row edges during cal reach the summing node through Cs
      - medium
