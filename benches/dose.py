@@ -11,13 +11,21 @@ MIRROR_NMOS = (0.004, 30e-9)
 PMOS = (0.005, 0.0)
 LEAKAGE_KNEE = 0.05
 
-CLASSES = {
-    "soacol_pixel": {"xmfollower": INPUT_NMOS, "xmselect": INPUT_NMOS},
-    "soacol_ota": {"xminp": INPUT_NMOS, "xminn": INPUT_NMOS, "xmbiasp": MIRROR_NMOS, "xmbiasc": MIRROR_NMOS,
-                   "xmdioden": MIRROR_NMOS, "xmtail": MIRROR_NMOS, "xmmirror_a": MIRROR_NMOS, "xmmirror_b": MIRROR_NMOS},
-    "soacol_sink": {"xmdiode": MIRROR_NMOS, "xmsink": MIRROR_NMOS},
-    "soacol_dac": {"xmreference": MIRROR_NMOS},
-}
+# Bias nets whose NMOS are mirrors. Extracted cells number their devices, so the class is read
+# from each device's connections rather than its name.
+MIRROR_GATES = {"vbn", "mirror"}
+INPUT_GATES = {"inp", "inn"}
+
+
+def nmos_class(cell, drain, gate):
+    """Dose class of an NMOS in one of the column's own cells, or None."""
+    if cell == "soacol_pixel":
+        return INPUT_NMOS
+    if cell == "soacol_ota" and gate in INPUT_GATES:
+        return INPUT_NMOS
+    if cell in ("soacol_ota", "soacol_sink", "soacol_dac") and (gate == drain or gate in MIRROR_GATES):
+        return MIRROR_NMOS
+    return None
 
 
 def dosed(text):
@@ -35,7 +43,7 @@ def dosed(text):
             if model == "sg13_lv_pmos":
                 shift = PMOS
             elif model == "sg13_lv_nmos":
-                shift = CLASSES.get(cell, {}).get(words[0].lower())
+                shift = nmos_class(cell, words[1].lower(), words[2].lower())
         if shift is None:
             lines.append(line)
             continue

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vref_src vref_drive 0 0.75
 rref vref_drive vref 50
-iref_src 0 vbn 5u
+.include iref.inc
 vpd pd 0 0
 vpd_n pd_n 0 {vdd}
 vhigh high 0 {vdd}
@@ -14,8 +14,8 @@ vhigh high 0 {vdd}
 * pixel at mid range drives the line
 vpix pix_drive 0 {vdd-0.1}
 rpix pix_drive pix 1k
-xpix vdd pix high high col vss soacol_pixel
-xsink vbn pd pd_n col vss soacol_sink
+xpix vdd vrst pix high high col vss soacol_pixel
+xsink vdd iref vbn vrst pd pd_n col vss soacol_sink
 
 * amplifier from its leaves, loop broken at the OTA output
 xota vdd vss vref sum ota_out vbn fold_a fold_b pd pd_n soacol_ota

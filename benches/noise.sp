@@ -8,8 +8,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vref_src vref_drive 0 0.75
 rref vref_drive vref 50
-iref_src 0 vbn 5u
-riref vbn 0 100meg
+.include iref.inc
 vpd pd 0 0
 vpd_n pd_n 0 {vdd}
 vhigh high 0 {vdd}
@@ -17,10 +16,10 @@ vhigh high 0 {vdd}
 * pixel held by a noiseless source, so the photodiode's reset noise stays out
 vpix_src pix_drive 0 {vdd-0.1} ac 1
 rpix pix_drive pix 1k noisy=0
-xpixel vdd pix high high col vss soacol_pixel
-xsink vbn pd pd_n col vss soacol_sink
+xpixel vdd vrst pix high high col vss soacol_pixel
+xsink vdd iref vbn vrst pd pd_n col vss soacol_sink
 xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
-xrows_select rows vss col vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
+xrows_select col vss rows vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
 
 * amplifier in the amplify phase, switches driven from dc sources
 vreset_gate reset_gate 0 0

@@ -15,7 +15,7 @@ def column_body(controller):
     text = re.sub(r"(?ms)^\.control.*?^\.endc\s*", "", text.split("\n", 1)[1])
     text = re.sub(r"(?m)^\.(tran|save)\b.*$", "", text)
     text = text.replace("../spice/soacol_ctrl_cosim.spice", str(controller))
-    return text.replace(".include ../", f".include {ROOT}/")
+    return re.sub(r"(?m)^\.include (?!/)(\S+)", lambda match: f".include {(ROOT / 'benches' / match[1]).resolve()}", text)
 
 
 def simulate(env, name, body):

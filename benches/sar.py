@@ -9,9 +9,11 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BITS = 5
 MIDSCALE = 1 << (BITS - 1)
-STEP_NS = {"preset": 100, "integrate": 700, "strobe": 100}
+STEP_NS = {"preset": 100, "integrate": 200, "strobe": 100}
 LIT_STEP = 0.15
 ROWS = 255
+PHOTODIODE = f".include {ROOT}/benches/photodiode.inc"
+PHOTODIODE_F = 30e-15
 
 
 def environment():
@@ -36,8 +38,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vref_src vref_drive 0 0.75
 rref vref_drive vref 50
-iref_src 0 vbn 5u
-riref vbn 0 100meg
+.include {ROOT}/benches/iref.inc
 vpd pd 0 {pd}
 xpd_n pd_n pd vdd vss sg13g2_inv_1
 
@@ -45,10 +46,10 @@ xpd_n pd_n pd vdd vss sg13g2_inv_1
 {bits}
 
 * pixel, sink, 255 unselected rows
-xpixel vdd pix rst_n sel col vss soacol_pixel
-xsink vbn pd pd_n col vss soacol_sink
+xpixel vdd vrst pix rst_n sel col vss soacol_pixel
+xsink vdd iref vbn vrst pd pd_n col vss soacol_sink
 xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
-xrows_select rows rows_gate col vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
+xrows_select col rows_gate rows vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
 {rows_dose(dose)}
 
 * amplifier, comparator and next stage
@@ -75,8 +76,8 @@ def power_down_stimulus(vdd):
     """Every phase low with pd high, to watch the column line."""
     return "\n".join([
         driven("cal", "0"), driven("preset", "0"), driven("strobe", "0"), driven("line", "0"), driven("reset", "0"),
-        driven("sel", "0"), driven("rst_n", f"{vdd}"),
-        f"vpix_src pix_drive 0 {vdd}\nrpix pix_drive pix 1meg",
+        driven("sel", "0"), driven("rst_n", f"pwl 0 0 0.2u 0 0.21u {vdd}"),
+        PHOTODIODE,
         ".tran 10n 5u",
         ".control\nrun",
         "meas tran line_max max v(col) from=1u to=5u",
@@ -101,8 +102,8 @@ def step_stimulus(vdd):
         driven("preset", f"pwl 0 {vdd} {preset_end}n {vdd} {preset_end + 1}n 0"),
         driven("strobe", f"pwl 0 0 {strobe_start}n 0 {strobe_start + 1}n {vdd} {strobe_end}n {vdd} {strobe_end + 1}n 0"),
         driven("sel", f"{vdd}"),
-        driven("rst_n", f"{vdd}"),
-        f"vpix_src pix_drive 0 {vdd}\nrpix pix_drive pix 1meg",
+        driven("rst_n", f"pwl 0 0 50n 0 51n {vdd}"),
+        PHOTODIODE,
         f".tran 1n {strobe_end + 50}n",
         ".control\nrun",
         f"meas tran decision find v(decision) at={strobe_end + 40}n",
@@ -113,20 +114,20 @@ def step_stimulus(vdd):
 
 def row_stimulus(vdd, rows):
     """Released rows of 4 us. With two rows the first is lit, its signal LIT_STEP below the reset level."""
-    phi1, line, reset, pixel = [], [], [], []
+    phi1, line, reset = [], [], ["0 0", "0.1u 0"]
     for row in range(rows):
         start = 4 * row
-        signal = vdd - (LIT_STEP if rows > 1 and row == 0 else 0)
         phi1 += [f"{start}u {vdd}", f"{start + 1.2}u {vdd}", f"{start + 1.201}u 0", f"{start + 3.999}u 0"]
         line += [f"{start}u {vdd}", f"{start + 3.8}u {vdd}", f"{start + 3.801}u 0", f"{start + 3.999}u 0"]
-        reset += [f"{start}u {vdd}", f"{start + 1.4}u {vdd}", f"{start + 1.401}u 0", f"{start + 1.9}u 0", f"{start + 1.901}u {vdd}"]
-        pixel += [f"{start}u {signal}", f"{start + 1.25}u {signal}", f"{start + 1.3}u {vdd}", f"{start + 3.95}u {vdd}"]
+        reset += [f"{start + 0.101}u {vdd}", f"{start + 1.4}u {vdd}", f"{start + 1.401}u 0", f"{start + 1.9}u 0", f"{start + 1.901}u {vdd}", f"{start + 4.1}u {vdd}"]
+    # light the first of two rows until its signal sample, LIT_STEP below the reset level
+    photo = LIT_STEP * PHOTODIODE_F / 1.1e-6 if rows > 1 else 0
     lines = [
         driven("cal", "0"), driven("preset", "0"), driven("strobe", "0"), driven("sel", f"{vdd}"),
         driven("reset", "pwl " + " ".join(phi1)),
         driven("line", "pwl " + " ".join(line)),
         driven("rst_n", "pwl " + " ".join(reset)),
-        "vpix_src pix_drive 0 pwl " + " ".join(pixel), "rpix pix_drive pix 1meg",
+        PHOTODIODE, f"iphoto pix vss pwl 0 0 0.15u 0 0.151u {photo:g} 1.25u {photo:g} 1.251u 0",
         f".tran 2n {4 * rows}u",
         ".control\nrun",
     ]

@@ -2,7 +2,7 @@
 .include rows.inc
 
 * signal 200 mV below the reset level, sampled in phi1
-vpix_src pix_drive 0 pwl 0 {vdd-0.2} 1.25u {vdd-0.2} 1.3u {vdd}
+iphoto pix vss pwl 0 0 0.1u 0 0.11u 5.714e-09 1.15u 5.714e-09 1.16u 0
 
 .tran 1n 4u
 .save v(out) v(pix)
@@ -11,5 +11,5 @@ run
 meas tran swing find v(out) at=3.79u
 set wr_singlescale
 set wr_vecnames
-wrdata settle.data v(out)
+wrdata settle.data v(out) v(pix)
 .endc

@@ -7,27 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -70 80 -70 {}
-L 4 -80 70 80 70 {}
-L 4 -80 -70 -80 70 {}
-L 4 80 -70 80 70 {}
-B 5 -102.5 -52.5 -97.5 -47.5 {name=vdd dir=inout}
-L 7 -100 -50 -80 -50 {}
-T {vdd} -75 -56 0 0 0.15 0.15 {}
-B 5 -102.5 -32.5 -97.5 -27.5 {name=pix dir=inout}
-L 7 -100 -30 -80 -30 {}
-T {pix} -75 -36 0 0 0.15 0.15 {}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=rst_n dir=in}
-L 7 -100 -10 -80 -10 {}
-T {rst_n} -75 -16 0 0 0.15 0.15 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=sel dir=in}
-L 7 -100 10 -80 10 {}
-T {sel} -75 4 0 0 0.15 0.15 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=col dir=inout}
-L 7 -100 30 -80 30 {}
-T {col} -75 24 0 0 0.15 0.15 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=vss dir=inout}
-L 7 -100 50 -80 50 {}
-T {vss} -75 44 0 0 0.15 0.15 {}
-T {@symname} -40 75 0 0 0.2 0.2 {}
-T {@name} -40 -90 0 0 0.2 0.2 {}
+L 4 -80 -80 80 -80 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -80 -80 80 {}
+L 4 80 -80 80 80 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=vdd dir=inout}
+L 7 -100 -60 -80 -60 {}
+T {vdd} -75 -66 0 0 0.15 0.15 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=vrst dir=inout}
+L 7 -100 -40 -80 -40 {}
+T {vrst} -75 -46 0 0 0.15 0.15 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=pix dir=inout}
+L 7 -100 -20 -80 -20 {}
+T {pix} -75 -26 0 0 0.15 0.15 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=rst_n dir=in}
+L 7 -100 0 -80 0 {}
+T {rst_n} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=sel dir=in}
+L 7 -100 20 -80 20 {}
+T {sel} -75 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=col dir=inout}
+L 7 -100 40 -80 40 {}
+T {col} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vss dir=inout}
+L 7 -100 60 -80 60 {}
+T {vss} -75 54 0 0 0.15 0.15 {}
+T {@symname} -40 85 0 0 0.2 0.2 {}
+T {@name} -40 -100 0 0 0.2 0.2 {}

@@ -1,10 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that was
-made. Every figure is from the schematics. Where a bench is named, the figure comes from
-``signoff sim`` or the whole run on that bench. Figures marked bench-top come from standalone
-ngspice runs of the cells during design, which are not committed.
+Each entry is a failure met while the column was built, with its cause and the fix that was
+made. Every figure is from the schematics, or from the extracted layout where it says so. Where a
+bench is named, the figure comes from ``signoff sim`` or the whole run on that bench. Figures marked
+bench-top come from standalone ngspice runs of the cells during design, which are not committed.
 
 Changes to the architecture
 ---------------------------
@@ -16,14 +16,25 @@ architecture, each for the reason given in its own note or here:
 - The sink carries 20 uA and has a stacked power-down switch (dose gain shift, power-down current).
 - The DAC's reference is 1.44 uA, 32 units of 45 nA, so one step is about 0.65 mV at tt and the
   range still covers the raw offset at ss_cold.
-- soacol_column has a col pin, where the other rows of the column attach, and its iref pin is vbn.
+- soacol_column has a col pin, where the other rows of the column attach.
 - The controller is instantiated inside soacol_column as soacol_ctrl. A bench includes one of two
   views: the co-simulated RTL (spice/soacol_ctrl_cosim.spice) or the synthesised kit cells
   (build/ctrl/soacol_ctrl_cells.spice).
-- The hand-over is a kit flip-flop clocked by phi1 in the always-on logic, so the controller can stop
-  its clock at done. Its output is the ready pin.
+- The hand-over is a kit flip-flop clocked by phi1, so the controller can stop its clock at done.
+  Its output is the ready pin.
 - phi2 keeps Cs on the column line between the reset and the next stage's sample. Cs is off the
   line between rows.
+- The iref pin enters the reference diode through a PMOS switch that opens in power-down. The sink
+  cell also makes the pixel reset rail vrst.
+- The pixel's reset PMOS resets pix to vrst, about 130 mV below vdd, not to vdd (pixel reset above
+  the well).
+- The wake takes 2 synchroniser clocks, 9 bias clocks and 5 search steps of 4 clocks (1 preset,
+  2 integrate, 1 strobe), so done comes 3.05 us after pd falls (wake at the worst row phase).
+- Only the clock gate, the pd inverter and the reset synchroniser stay on vdd in power-down. The
+  controller's clock gate, the hand-over flop, the phase gates and the ready buffer sit on vddc,
+  and each of their outputs that reaches the vdd domain has one NMOS clamp to vss.
+- soacol_ota, soacol_sc and soacol_dac are drawn in Magic and simulated after extraction. Cs and Cf
+  are 11 and 5 units of 100 fF, and each DAC unit is its own 0.5/4 um device.
 
 Folding node collapse
 ---------------------
@@ -47,19 +58,42 @@ gives 0.82 at every corner, because of body effect. A charge gain of 2 would put
 1.64, below the typical window. Cs is 1.1 pF against Cf of 0.5 pF, so the column gain is 1.74 to 1.77
 (column bench, schematic, all three corners) and the output span for 200 mV stays near 370 mV.
 
-Pixel kick and drift after reset
---------------------------------
-With 2 ns reset edges the PMOS reset left pix 30 mV above vdd, and pix then drifted back by leakage
-(0.3 mV/us at tt bench-top, several mV/us at ff_hot on the column bench). The output followed, so a plain 0.1 % settling figure
-never closed. The reset device was narrowed to 0.3 um, and the wake figure is timed on the output
-following its own pixel (``tracking_time`` in the post step), so the pixel's dark drift is not taken
-for amplifier settling.
+Pixel reset above the well
+--------------------------
+The first pixel reset pix to vdd through its PMOS. With 2 ns edges, the rising rst_n left pix
+about 19 mV above vdd, and the falling sel edge at the end of the row added about 38 mV more
+(pixel bench, tt, bench-top variants). When sel falls, the follower's source is no longer held by
+the line and charges up towards pix minus a threshold, and the follower's gate-source capacitance
+carries that step onto pix. With pix above vdd, the reset PMOS conducts from pix to vdd in weak
+inversion, so a dark pixel fell 3.9 mV in 10 us at tt and 46 mV at ff_hot (bench-top, follower and
+reset device currents probed). A slower rst_n edge (200 ns) took only the first kick away, a smaller
+follower cost 70 mV of line headroom at ss_cold, and a longer reset device made the first kick
+larger.
+
+The reset PMOS now resets pix to a rail vrst below vdd, so both kicks leave pix below the well.
+The sink makes vrst with 1.25 uA (a copy of the reference) through 120 kOhm of rppd, whose small
+temperature coefficient keeps the drop near 120 to 145 mV from -40 to 105 C. A first rail of rhigh
+lost half its drop at 105 C (rhigh falls by 0.23 %/K), which left only 21 mV of margin and 12 mV of
+drift at ff_hot. A 2.5 pF MOS capacitor on vrst leaked 1.2 uA at ff_hot through its gate with 1.2 V
+across it, so vrst carries 1 pF of MIM to vdd instead. The reset device is 0.15/1 um, which keeps its
+off current low while pix sits above vrst.
+
+The pixel bench reads the margin below vdd and the dark drift over 10 us unselected: 82 mV and
+0.87 mV at tt, 70 mV and 2.1 mV at ss_cold, 79 mV and 3.1 mV at ff_hot. The remaining drift at tt is
+the follower's gate current (about 2 pA) and the follower's source creeping up while unselected.
+The drift row's limit of 5 mV is 2 mV in a 4 us row, 1 % of the linear range.
+
+The wake figure is still timed on the output following its own pixel (``tracking_time`` in the post
+step), so a pixel's dark drift is not taken for amplifier settling.
 
 Photodiode model
 ----------------
-The kit's dantenna diode used as the photodiode leaked about 150 pA at tt (bench-top) and discharged pix by
-several mV per microsecond. The benches model the photodiode as a 30 fF MIM capacitor with a
-photocurrent source.
+The kit's dantenna diode used as the photodiode leaked about 150 pA at tt (bench-top) and discharged
+pix by several mV per microsecond, which is more than the pixel's own devices. The benches model the
+photodiode as a bench-only junction charge, q(V) of a 48 fF graded junction (30 fF at 1.1 V of
+reverse bias), with a photocurrent source. The offset, dose, drift, inl, settle and strike benches
+read the pixel through its own reset and this model, and light it with a photocurrent before the
+signal sample.
 
 Simulator traps
 ---------------
@@ -96,17 +130,27 @@ controller alone) is left out of the active figure, and the case stays in ``sign
 
 Power-down current at ff_hot
 ----------------------------
-The first power run gave 1.76 uA at ff_hot against 1 uA (power bench, schematic). Separate supplies
-on each block showed 0.99 uA in the pixel, 0.38 uA in the always-on kit cells, 0.24 uA in the
-amplifier and 0.05 uA in the comparator. The row driver keeps toggling sel in power-down, so the
-pixel's follower drove the column line and the sink's off current (32 um at Vgs = 0) carried it to
-ground. A second NMOS (32/0.5 um, gate pd_n) now sits under the sink, so two off devices are stacked
-in power-down. The current fell to 1.17 uA, still above the limit: the pixel still gives 0.41 uA
-while sel is high, because the column line's junction leakage (256 select devices) must be fed, and
-the always-on kit cells give 0.38 uA. A third run, with the row driver idle in power-down (sel low,
-rst_n high), gave 1.02 uA at ff_hot, so the row driver's activity is not the main cause. The power
-bench keeps the rows running in power-down, and the row stays in ``signoff/pending``. The next
-candidates are the always-on cells (22 kit cells on vdd) and the amplifier's off leakage.
+The first power run gave 1.76 uA at ff_hot against 1 uA (power bench, schematic). A second NMOS under
+the sink brought it to 1.17 uA, with 0.41 uA feeding the column line's leakage, 0.38 uA in 22
+always-on kit cells and 0.24 uA in the amplifier. A run with the row driver idle in power-down gave
+1.02 uA, so the row driver's activity was not the main cause.
+
+Three changes brought it to 0.60 uA at ff_hot (power bench, extracted core):
+
+- The ten AND clamps on the controller's outputs, the five phase gates, the hand-over flop, the
+  ready buffer and the controller's clock gate no longer sit on vdd. They run from vddc, and one
+  NMOS per output that reaches the vdd domain holds it low while pd is high. Four kit cells remain on
+  vdd.
+- The column line leaked mostly through the sink's cut device, not through the select devices. The
+  cut device is now 8/0.5 um instead of 32/0.5 um (7 mV drop at 20 uA), which took the line's
+  leakage from 0.30 to 0.11 uA with the line at 1 V (bench-top, sink alone).
+- The select device has the line on its two inner drains, which are smaller than its three outer
+  sources.
+
+A split of the power bench's power-down deck by supply (bench-top, ff_hot) gave 9 nA in the header
+and controller, 101 nA in the four always-on kit cells, 149 nA into the pixel and line, 31 nA in the
+sink, 192 nA in the amplifier and 54 nA in the comparator. The reference current no longer flows
+in power-down, and its pin is counted, because every bench now feeds iref from a PMOS mirror on vdd.
 
 Comparator latch loading
 ------------------------

@@ -81,3 +81,57 @@ or run that covers it, or says that the part is not built yet.
      - The trim and dose benches also read out minus vref late in the amplify phase with the pixel
        held, and report the larger magnitude
      - trim and dose benches
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists, benches and waveforms, and the wake was simulated again with
+the rows moved. Each case below was repaired in the next revision. The covering run is named in
+the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - phi1 rises just before done, so the hand-over waits a whole row: wake 12.84 us at ss_cold
+     - high
+     - The bias wait is 9 clocks (the slowest bias node settles in 0.8 us) and each search step is 4
+       clocks (1 preset, 2 integrate, 1 strobe), so done comes 3.05 us after pd falls
+     - column bench, with phi1 rising 30 ns before done at every corner
+   * - The iref pin is shorted to vss in power-down, so 5 uA flows that i(vdd) does not see
+     - high
+     - A PMOS switch (gate pd) now sits between the iref pin and the reference diode. Every bench
+       feeds iref from a PMOS mirror on vdd, so the power-down figure holds it
+     - power bench
+   * - Power-down current at ff_hot is 1.17 uA against 1 uA
+     - high
+     - Controller outputs, phase gates, hand-over flop and ready buffer sit on vddc behind single
+       NMOS clamps, the sink's stacked cut device is 8 um, and the select device has the line on its
+       inner drains
+     - power bench, breakdown in the design notes
+   * - After reset, pix sits up to 60 mV above vdd, its reset PMOS drain forward-biased, and a dark
+       pixel falls 7.7 mV within a row at ff_hot
+     - high
+     - The reset PMOS (0.15/1 um) resets pix to a rail vrst about 130 mV below vdd, set by 1.25 uA in
+       a 120 kOhm rppd resistor with 1 pF of MIM. The offset benches read the dark row from the
+       photodiode model
+     - pixel bench (rows pixel_well and pixel_drift) at every corner
+   * - A code found at one temperature limit leaves 3.58 mV at the other
+     - medium
+     - One design attempt at a DAC reference that tracks the input pair's gm, recorded in the design
+       notes, and a row for the temperature change that a code found at 27 C tolerates
+     - drift bench (rows trim_drift and trim_tolerance)
+   * - The leaf schematics have no wires
+     - medium
+     - soacol_ota, soacol_sc and soacol_dac are redrawn with wires. Their netlists were compared device
+       by device with the earlier ones and are equal apart from names, finger counts (ota) and unit
+       counts (sc, dac)
+     - LVS of the drawn core in soacol_core
+   * - Stray logs in the project's root
+     - low
+     - Removed
+     - none needed

@@ -10,8 +10,8 @@ module soacol_ctrl (
   // Comp level of an over-correcting trial code, which clears the trial bit
   localparam logic COMP_OVERSHOOT = 1'b1;
 
-  localparam int BIAS_CLOCKS = 20;
-  localparam int STEP_CLOCKS = 9;
+  localparam int BIAS_CLOCKS = 9;
+  localparam int STEP_CLOCKS = 4;
   localparam int STROBE_SLOT = STEP_CLOCKS - 1;
   localparam int LAST_STEP   = 4;
 

@@ -66,12 +66,24 @@ def run_inl(args):
 
 
 def run_settle(args):
-    data = wrdata.read(args.file, [args.signal])
+    names = [args.signal] + ([args.pix] if args.pix else [])
+    data = wrdata.read(args.file, names)
     time = time_scale(data, args.file)
     note(f"{time.size} samples, step at {args.step:g} s")
-    settle = measure.settling_time(
-        time, data[args.signal], args.step, tolerance=args.tolerance, t_final=args.end
-    )
+    if not args.pix:
+        settle = measure.settling_time(
+            time, data[args.signal], args.step, tolerance=args.tolerance, t_final=args.end
+        )
+        return {"settle_ns": 1e9 * settle}
+
+    # Time the output against its own pixel, whose level moves after the reset
+    if args.sample is None or args.end is None:
+        raise ValueError("--pix needs --sample and --end")
+    out = data[args.signal]
+    step = abs(float(np.interp(args.end, time, out)) - float(np.interp(args.step, time, out)))
+    band = args.tolerance * step
+    note(f"step {1e3 * step:.2f} mV, band {1e3 * band:.3f} mV, output tracked against its pixel")
+    settle = tracking_time(time, out, data[args.pix], args.sample, args.step, args.end, band)
     return {"settle_ns": 1e9 * settle}
 
 
@@ -204,6 +216,8 @@ def parser():
     settle.add_argument("--step", type=spice_number, required=True, help="time of the step (s)")
     settle.add_argument("--end", type=spice_number, default=None, help="end of the record used (s)")
     settle.add_argument("--tolerance", type=spice_number, default=1e-3, help="band as a share of the step")
+    settle.add_argument("--pix", default=None, help="column of the pixel, to time the output against it")
+    settle.add_argument("--sample", type=spice_number, default=None, help="end of the signal sample (s), with --pix")
     settle.set_defaults(run=run_settle)
 
     offset = kinds.add_parser("offset", help="output offset against a reference")

@@ -1,46 +1,48 @@
 * Soacol column
 
 .subckt soacol_column vdd vss iref vref pd clk rst_n sel phi1 phi2 pix col out ready
-* iref enters the reference diode, so the iref pin is vbn
 
 * controller supply
 xheader vdd vddc pd soacol_header
-xctrl vddc vss clock_ctrl reset_ctrl_n comp cal_ctrl preset_ctrl strobe_ctrl trim0_ctrl trim1_ctrl trim2_ctrl trim3_ctrl trim4_ctrl done_ctrl run_ctrl soacol_ctrl
+xctrl vddc vss clock_ctrl reset_ctrl_n comp cal preset strobe trim0 trim1 trim2 trim3 trim4 done run soacol_ctrl
 
 * always-on clock gate and reset synchroniser
 xpd_inv pd_n pd vdd vss sg13g2_inv_1
 xclock_gate clock_on clk pd_n vdd vss sg13g2_and2_1
 xsync1 sync1 sync1_n clock_on pd_n pd_n vdd vss sg13g2_dfrbp_1
 xsync2 reset_ctrl_n sync2_n clock_on sync1 pd_n vdd vss sg13g2_dfrbp_1
-xctrl_gate clock_ctrl clock_on run_clamped vdd vss sg13g2_lgcp_1
 
-* output clamps, low while the controller is unpowered
-xclamp_cal cal_clamped cal_ctrl pd_n vdd vss sg13g2_and2_1
-xclamp_preset preset_clamped preset_ctrl pd_n vdd vss sg13g2_and2_1
-xclamp_strobe strobe pd_n strobe_ctrl vdd vss sg13g2_and2_1
-xclamp_trim0 trim0 trim0_ctrl pd_n vdd vss sg13g2_and2_1
-xclamp_trim1 trim1 trim1_ctrl pd_n vdd vss sg13g2_and2_1
-xclamp_trim2 trim2 trim2_ctrl pd_n vdd vss sg13g2_and2_1
-xclamp_trim3 trim3 trim3_ctrl pd_n vdd vss sg13g2_and2_1
-xclamp_trim4 trim4 trim4_ctrl pd_n vdd vss sg13g2_and2_1
-xclamp_done done_clamped done_ctrl pd_n vdd vss sg13g2_and2_1
-xclamp_run run_clamped run_ctrl pd_n vdd vss sg13g2_and2_1
-
-* hand-over at the first rising phi1 after the trim
-xrelease released released_n phi1 done_clamped pd_n vdd vss sg13g2_dfrbp_1
-xready ready released vdd vss sg13g2_buf_1
+* controller clock gate and hand-over at the first rising phi1 after the trim
+* These sit on vddc, so they draw nothing in power-down. The release flop takes the
+* synchronised reset, which is released only once vddc is up.
+xctrl_gate clock_ctrl clock_on run vddc vss sg13g2_lgcp_1
+xrelease released released_n phi1 done reset_ctrl_n vddc vss sg13g2_dfrbp_1
+xready ready released vddc vss sg13g2_buf_1
 
 * switch phases
-xphase_reset amp_reset phi1 released vdd vss sg13g2_and2_1
-xphase_cal amp_cal cal_clamped released_n vdd vss sg13g2_and2_1
-xphase_preset amp_preset preset_clamped released_n vdd vss sg13g2_and2_1
-xphase_row row phi1 phi2 vdd vss sg13g2_or2_1
-xphase_line amp_line row released vdd vss sg13g2_and2_1
+xphase_reset amp_reset phi1 released vddc vss sg13g2_and2_1
+xphase_cal amp_cal cal released_n vddc vss sg13g2_and2_1
+xphase_preset amp_preset preset released_n vddc vss sg13g2_and2_1
+xphase_row row phi1 phi2 vddc vss sg13g2_or2_1
+xphase_line amp_line row released vddc vss sg13g2_and2_1
+
+* clamps, one pull-down on each vddc output that reaches the vdd domain
+xclamp_strobe strobe pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xclamp_trim0 trim0 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xclamp_trim1 trim1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xclamp_trim2 trim2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xclamp_trim3 trim3 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xclamp_trim4 trim4 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xclamp_reset amp_reset pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xclamp_cal amp_cal pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xclamp_preset amp_preset pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xclamp_line amp_line pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xclamp_ready ready pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * analog
-xpixel vdd pix rst_n sel col vss soacol_pixel
-xsink iref pd pd_n col vss soacol_sink
-xamp vdd vss col vref out iref amp_reset amp_cal amp_preset amp_line trim0 trim1 trim2 trim3 trim4 pd pd_n soacol_amp
+xpixel vdd vrst pix rst_n sel col vss soacol_pixel
+xsink vdd iref vbn vrst pd pd_n col vss soacol_sink
+xamp vdd vss col vref out vbn amp_reset amp_cal amp_preset amp_line trim0 trim1 trim2 trim3 trim4 pd pd_n soacol_amp
 xcomp vdd vss out vref strobe comp soacol_comp
 
 * column line, 2.6 mm of Metal2 over 256 rows

@@ -15,10 +15,23 @@ actrl [comp_d rst_n_d clk_d]
 .model ctrl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/ctrl/soacol_ctrl.vvp"] delay=1e-10)
 
 * Output bridges
-* The outputs are ideal sources referred to ground, so vddc and vss only set the pin list.
 abridge_out [cal_d preset_d strobe_d trim0_d trim1_d trim2_d trim3_d trim4_d done_d run_d]
-+ [cal preset strobe trim0 trim1 trim2 trim3 trim4 done run] ctrl_out
++ [cal_i preset_i strobe_i trim0_i trim1_i trim2_i trim3_i trim4_i done_i run_i] ctrl_out
 .model ctrl_out dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15
 + t_rise=1e-9 t_fall=1e-9)
+
+* Output drivers on vddc
+* The bridges are ideal sources, so kit buffers on the controller's own supply drive the pins,
+* as the synthesised controller's output cells do.
+xdrive_cal cal cal_i vddc vss sg13g2_buf_1
+xdrive_preset preset preset_i vddc vss sg13g2_buf_1
+xdrive_strobe strobe strobe_i vddc vss sg13g2_buf_1
+xdrive_trim0 trim0 trim0_i vddc vss sg13g2_buf_1
+xdrive_trim1 trim1 trim1_i vddc vss sg13g2_buf_1
+xdrive_trim2 trim2 trim2_i vddc vss sg13g2_buf_1
+xdrive_trim3 trim3 trim3_i vddc vss sg13g2_buf_1
+xdrive_trim4 trim4 trim4_i vddc vss sg13g2_buf_1
+xdrive_done done done_i vddc vss sg13g2_buf_1
+xdrive_run run run_i vddc vss sg13g2_buf_1
 
 .ends soacol_ctrl

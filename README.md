@@ -30,7 +30,7 @@ capacitance.
 | Port | Direction | Function |
 | --- | --- | --- |
 | vdd, vss | supply | 1.2 V supply (1.08 to 1.32 V) and ground |
-| iref | input | 5 uA bias current. It enters the reference diode, so this pin is vbn |
+| iref | input | 5 uA bias current from a source on vdd. A PMOS switch opens it in power-down, so no current enters then |
 | vref | input | 0.75 V, amplifier reset level and comparator threshold |
 | pd | input | power-down, active high. It must be high while vdd ramps |
 | clk | input | controller clock, 10 MHz, may keep running in power-down |
@@ -41,12 +41,29 @@ capacitance.
 | out | output | column output into the next stage (1 pF) |
 | ready | output | high from the first rising phi1 after the trim, when the column is released |
 
+## Timing
+
 A row takes 4 us: phi1 (1 us) resets the amplifier and samples the signal level on Cs, rst_n then
-pulses low for 0.5 us, and out falls from vref by 2.2 A_sf (V_reset - V_signal) during phi2. You must
-hold the rows' timing so that a rising phi1 follows the end of the trim closely, because the hand-over
-waits for it. From a falling pd the controller waits 2 clocks for its reset, 20 clocks for the bias
-nodes, and 45 clocks for the five search steps (1 preset, 7 integrate, 1 strobe clock each), then
-raises done and stops its own clock.
+pulses low for 0.5 us, and out falls from vref by 2.2 A_sf (V_reset - V_signal) during phi2. The
+pixel resets to an internal rail about 130 mV below vdd, so the edges of rst_n and sel leave pix
+below the well of its reset device. sel may stay high through the whole row.
+
+From a falling pd the controller waits 2 clocks for its synchronised reset, 9 clocks for the bias
+nodes, and 20 clocks for the five search steps (1 preset, 2 integrate and 1 strobe clock each).
+done then rises 3.05 us after pd falls, and the controller stops its own clock. The column is
+handed back to phi1 and phi2 at the next rising phi1, so the worst row phase (phi1 rising just
+before done) costs one whole row. The column bench runs at that phase.
+
+| Step | Clocks | Time after pd falls |
+| --- | --- | --- |
+| reset synchroniser | 2 | 0.15 us |
+| bias wait | 9 | 1.05 us |
+| search, 5 steps | 20 | 3.05 us |
+| first rising phi1 after done | up to one row | up to 7.05 us |
+| first row settled | | within 10 us |
+
+The trim holds for a limited temperature change. Cycle pd to trim again once the die temperature
+has moved by more than the tolerance given in the results below since the last wake.
 
 ## Results
 
