@@ -21,18 +21,18 @@ rclk clk_drive clk 200
 * row driver, 4 us rows, running during cal too
 * The rows are placed so that phi1 rises 30 ns before done, the worst phase: the hand-over then
 * waits a whole row.
-vsel sel_drive 0 pulse {vdd} 0 3.77u 2n 2n 0.1u 4u
+vsel sel_drive 0 pulse {vdd} 0 0.27u 2n 2n 0.1u 4u
 rsel sel_drive sel 200
-vphi1 phi1_drive 0 pulse 0 {vdd} 20n 2n 2n 1u 4u
+vphi1 phi1_drive 0 pulse 0 {vdd} 0.52u 2n 2n 1u 4u
 rphi1 phi1_drive phi1 200
-vreset reset_drive 0 pulse 0 {vdd} 1.72u 2n 2n 3.5u 4u
+vreset reset_drive 0 pulse 0 {vdd} 2.22u 2n 2n 3.5u 4u
 rreset reset_drive rst_n 200
-vphi2 phi2_drive 0 pulse 0 {vdd} 1.12u 2n 2n 2.5u 4u
+vphi2 phi2_drive 0 pulse 0 {vdd} 1.62u 2n 2n 2.5u 4u
 rphi2 phi2_drive phi2 200
 
 * photodiode, lit during the integration that row 2 reads
 .include photodiode.inc
-iphoto pix 0 pwl 0 0 5.82u 0 5.83u 1.8n 8.99u 1.8n 9u 0
+iphoto pix 0 pwl 0 0 6.32u 0 6.33u 1.8n 9.49u 1.8n 9.5u 0
 
 * 255 unselected rows and the next stage
 xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
@@ -42,28 +42,31 @@ xload out vss cap_cmim w=25.8u l=25.8u m=1
 xcolumn vdd vss iref vref pd clk rst_n sel phi1 phi2 pix col out ready soacol_column
 iunbalance out vss dc 0
 
-.tran 2n 16u
+* Limit the step to 1 ns and raise gmin to 10 pS, which keeps the comparator's regeneration from
+* stopping ngspice ('timestep too small') at ss, -40 C and 1.32 V.
+.option gmin=1e-11
+.tran 2n 16.5u 0 1n
 .save v(out) v(pix) v(vref) v(ready) v(xcolumn.done) v(col) v(iref) v(xcolumn.xamp.xota.vbp) v(xcolumn.xamp.xota.vcp) v(xcolumn.xamp.xota.vcn) v(xcolumn.xamp.xdac.vbd)
 
 .control
-* unbalance the amplifier by 0.5 uA drawn from out, about 4 mV at the input, positive above 1.1 V
+* unbalance the amplifier by 0.35 uA drawn from out, 2.5 to 3.5 mV at the input, positive above 1.1 V
 * and negative below
-let offset = 0.5e-6*(2*(@vsense[dc] gt 1.1) - 1)
+let offset = 0.35e-6*(2*(@vsense[dc] gt 1.1) - 1)
 alter iunbalance dc = $&offset
 run
 
 * row 2 is lit and is the first after the hand-over, row 3 is dark
 meas tran done_us when v(xcolumn.done)=0.6 rise=1
 meas tran ready_us when v(ready)=0.6 rise=1
-meas tran lit_reset find v(out) at=9.01u
-meas tran lit_amplified find v(out) at=11.61u
-meas tran lit_signal find v(pix) at=9.01u
-meas tran lit_level find v(pix) at=11.32u
-meas tran dark_reset find v(out) at=13.01u
-meas tran dark_amplified find v(out) at=15.61u
-meas tran dark_signal find v(pix) at=13.01u
-meas tran dark_level find v(pix) at=15.32u
-meas tran vref_row find v(vref) at=9.01u
+meas tran lit_reset find v(out) at=9.51u
+meas tran lit_amplified find v(out) at=12.11u
+meas tran lit_signal find v(pix) at=9.51u
+meas tran lit_level find v(pix) at=11.82u
+meas tran dark_reset find v(out) at=13.51u
+meas tran dark_amplified find v(out) at=16.11u
+meas tran dark_signal find v(pix) at=13.51u
+meas tran dark_level find v(pix) at=15.82u
+meas tran vref_row find v(vref) at=9.51u
 let gain = ((lit_reset - lit_amplified) - (dark_reset - dark_amplified))/((lit_level - lit_signal) - (dark_level - dark_signal))
 let wake_offset_mv = 1000*(lit_reset - vref_row)
 print offset gain wake_offset_mv

@@ -23,40 +23,69 @@ def nmos_class(cell, drain, gate):
         return INPUT_NMOS
     if cell == "soacol_ota" and gate in INPUT_GATES:
         return INPUT_NMOS
-    if cell in ("soacol_ota", "soacol_sink", "soacol_dac") and (gate == drain or gate in MIRROR_GATES):
+    if cell in ("soacol_ota", "soacol_sink", "soacol_dac", "soacol_trim_bias") and (gate == drain or gate in MIRROR_GATES):
         return MIRROR_NMOS
     return None
 
 
-def dosed(text):
-    """The netlist with each listed NMOS and every PMOS of the column's own cells under the dose set."""
-    lines, cell, count = [], None, 0
+def device(cell, words):
+    """Dose class and parallel group of a MOS line in one of the column's own cells, or None."""
+    if not (cell and cell.startswith("soacol_") and len(words) > 5 and words[0][0] in "xX"):
+        return None
+    model = words[5].lower()
+    drain, gate, source = (word.lower() for word in words[1:4])
+    if model == "sg13_lv_pmos":
+        shift = PMOS
+    elif model == "sg13_lv_nmos":
+        shift = nmos_class(cell, drain, gate)
+    else:
+        return None
+    if shift is None:
+        return None
+    # Fingers of one schematic device share their nets, so they share its leakage
+    return shift, (cell, model, gate, *sorted((drain, source)))
+
+
+def lines_in_cells(text):
+    """Each line with the split words and the subcircuit it sits in."""
+    cell = None
     for line in text.split("\n"):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             cell = words[1].lower()
         elif words and words[0].lower().startswith(".ends"):
             cell = None
-        shift = None
-        if cell and cell.startswith("soacol_") and len(words) > 5 and words[0][0] in "xX":
-            model = words[5].lower()
-            if model == "sg13_lv_pmos":
-                shift = PMOS
-            elif model == "sg13_lv_nmos":
-                shift = nmos_class(cell, words[1].lower(), words[2].lower())
-        if shift is None:
+        yield line, words, cell
+
+
+def dosed(text):
+    """The netlist with each listed NMOS and every PMOS of the column's own cells under the dose set."""
+
+    # Count the parallel fingers of each device, since an extracted cell draws them one by one
+    fingers = {}
+    for _, words, cell in lines_in_cells(text):
+        found = device(cell, words)
+        if found:
+            fingers[found[1]] = fingers.get(found[1], 0) + 1
+
+    lines, count = [], 0
+    for line, words, cell in lines_in_cells(text):
+        found = device(cell, words)
+        if found is None:
             lines.append(line)
             continue
 
         # Move the gate behind a series source, and put the leakage across drain and source
+        shift, group = found
         name, drain, gate, source = words[0], words[1], words[2], words[3]
         lines.append(" ".join([name, drain, f"{gate}_dose_{name}", *words[3:]]))
         # A higher gate lowers an NMOS threshold and raises a PMOS threshold magnitude
         lines.append(f"vdose_{name} {gate}_dose_{name} {gate} {shift[0]}")
         if shift[1]:
-            lines.append(f"bdose_{name} {drain} {source} i={shift[1]}*tanh(v({drain},{source})/{LEAKAGE_KNEE})")
+            leak = shift[1] / fingers[group]
+            lines.append(f"bdose_{name} {drain} {source} i={leak:g}*tanh(v({drain},{source})/{LEAKAGE_KNEE})")
         count += 1
-    print(f"dose: {count} devices under the dose set", file=sys.stderr)
+    print(f"dose: {count} devices in {len(fingers)} groups under the dose set", file=sys.stderr)
     if not count:
         raise SystemExit("dose: no device of the dose set found in the netlist")
     return "\n".join(lines)
@@ -68,6 +97,7 @@ def main():
     plain = env["SIGNOFF_NETLIST"]
     dosed_netlist = folder / "dosed.spice"
     dosed_netlist.write_text(dosed(pathlib.Path(plain).read_text()))
+    (folder / sar.DOSED_AMPLIFIER).write_text(dosed((sar.ROOT / "spice/soacol_amp.spice").read_text()))
 
     # Trim and read both columns in the same run
     results = {}

@@ -20,7 +20,8 @@ xsink vdd iref vbn vrst pd pd_n col vss soacol_sink
 * amplifier from its leaves, loop broken at the OTA output
 xota vdd vss vref sum ota_out vbn fold_a fold_b pd pd_n soacol_ota
 xsc vdd vss col vref sum out vss vss vss high soacol_sc
-xdac vdd vss vbn pd_n vss vss vss vss high fold_b fold_a soacol_dac
+xdac vdd vss vbt pd_n vss vss vss vss high fold_b fold_a soacol_dac
+xtrim_bias vdd vss vbn vbt fold_b pd pd_n soacol_trim_bias
 vinject out ota_out dc 0 ac 0
 iinject 0 out dc 0 ac 0
 xload out vss cap_cmim w=25.8u l=25.8u m=1

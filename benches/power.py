@@ -43,10 +43,10 @@ def main():
     view = folder / "soacol_ctrl_cosim.spice"
     view.write_text((ROOT / "spice/soacol_ctrl_cosim.spice").read_text().replace("$ROOT/build/ctrl/soacol_ctrl.vvp", "./soacol_ctrl.vvp"))
     active = column_body(view)
-    active += ("\n.tran 2n 16u\n.save i(vdd) v(ready)\n.control\nrun\nmeas tran ready_at when v(ready)=0.6 rise=1\n"
-               "meas tran active_current avg i(vdd) from=12u to=16u\n.endc\n")
+    active += ("\n.tran 2n 16.6u\n.save i(vdd) v(ready)\n.control\nrun\nmeas tran ready_at when v(ready)=0.6 rise=1\n"
+               "meas tran active_current avg i(vdd) from=12.52u to=16.52u\n.endc\n")
     values = simulate(env, "active", active)
-    if not values.get("ready_at", 0) < 12e-6:
+    if not values.get("ready_at", 0) < 12.52e-6:
         raise SystemExit("power: the column was not released before the row that is averaged")
     figures["active_uw"] = -1e6 * values["active_current"] * vdd
     print(f"power: {figures['active_uw']:.2f} uW in the row after the hand-over", file=sys.stderr)

@@ -9,11 +9,15 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BITS = 5
 MIDSCALE = 1 << (BITS - 1)
-STEP_NS = {"preset": 100, "integrate": 200, "strobe": 100}
+STEP_NS = {"preset": 200, "integrate": 200, "strobe": 100}
 LIT_STEP = 0.15
 ROWS = 255
 PHOTODIODE = f".include {ROOT}/benches/photodiode.inc"
 PHOTODIODE_F = 30e-15
+# Column gain for a one-row readout, from the function rows (1.74 to 1.82 over the corners)
+NOMINAL_GAIN = 1.78
+# The dose bench writes the amplifier level under the dose set beside its dosed netlist
+DOSED_AMPLIFIER = "dosed_amp.spice"
 
 
 def environment():
@@ -27,11 +31,12 @@ def environment():
 
 def circuit(netlist, vdd, code, stimulus, pd=0, dose=False):
     """The amplifier, comparator, pixel and sink, with the trim code on buffered bench sources."""
+    amplifier = pathlib.Path(netlist).parent / DOSED_AMPLIFIER if dose else ROOT / "spice/soacol_amp.spice"
     bits = "\n".join(f"vtrim{bit} trim{bit}_drive 0 {vdd if code >> bit & 1 else 0}\n"
                      f"xtrim{bit} trim{bit} trim{bit}_drive vdd vss sg13g2_buf_1" for bit in range(BITS))
     return f"""
 .include {netlist}
-.include {ROOT}/spice/soacol_amp.spice
+.include {amplifier}
 
 * supplies, references and power-down
 vdd vdd 0 {vdd}
@@ -120,14 +125,14 @@ def row_stimulus(vdd, rows):
         phi1 += [f"{start}u {vdd}", f"{start + 1.2}u {vdd}", f"{start + 1.201}u 0", f"{start + 3.999}u 0"]
         line += [f"{start}u {vdd}", f"{start + 3.8}u {vdd}", f"{start + 3.801}u 0", f"{start + 3.999}u 0"]
         reset += [f"{start + 0.101}u {vdd}", f"{start + 1.4}u {vdd}", f"{start + 1.401}u 0", f"{start + 1.9}u 0", f"{start + 1.901}u {vdd}", f"{start + 4.1}u {vdd}"]
-    # light the first of two rows until its signal sample, LIT_STEP below the reset level
-    photo = LIT_STEP * PHOTODIODE_F / 1.1e-6 if rows > 1 else 0
+    # light the first of two rows, LIT_STEP below the reset level, and stop before the signal sample
+    photo = LIT_STEP * PHOTODIODE_F / 0.95e-6 if rows > 1 else 0
     lines = [
         driven("cal", "0"), driven("preset", "0"), driven("strobe", "0"), driven("sel", f"{vdd}"),
         driven("reset", "pwl " + " ".join(phi1)),
         driven("line", "pwl " + " ".join(line)),
         driven("rst_n", "pwl " + " ".join(reset)),
-        PHOTODIODE, f"iphoto pix vss pwl 0 0 0.15u 0 0.151u {photo:g} 1.25u {photo:g} 1.251u 0",
+        PHOTODIODE, f"iphoto pix vss pwl 0 0 0.15u 0 0.151u {photo:g} 1.1u {photo:g} 1.101u 0",
         f".tran 2n {4 * rows}u",
         ".control\nrun",
     ]
@@ -138,6 +143,7 @@ def row_stimulus(vdd, rows):
                   f"meas tran amplified{row} find v(out) at={start + 3.79}u",
                   f"meas tran signal{row} find v(pix) at={start + 1.19}u",
                   f"meas tran level{row} find v(pix) at={start + 3.5}u",
+                  f"meas tran pixlate{row} find v(pix) at={start + 3.75}u",
                   f"meas tran vref{row} find v(vref) at={start + 1.19}u"]
     lines.append(".endc")
     return "\n".join(lines)
@@ -181,12 +187,18 @@ def readout(env, netlist, code, rows, tag="", dose=False, temp=None):
     values = simulate(env, netlist, code, row_stimulus(float(env["SIGNOFF_VDD"]), rows), f"{tag}rows{code}", dose=dose, temp=temp)
     # row 0 is lit, the last row is dark
     dark = rows - 1
-    figures = {"reset_mv": 1e3 * (values[f"reset{dark}"] - values[f"vref{dark}"]),
-               "late_mv": 1e3 * (values[f"late{dark}"] - values[f"vref{dark}"])}
+    gain = NOMINAL_GAIN
     if rows > 1:
         swing = [values[f"reset{row}"] - values[f"amplified{row}"] for row in range(rows)]
         pixel = [values[f"level{row}"] - values[f"signal{row}"] for row in range(rows)]
-        figures["gain"] = (swing[0] - swing[dark]) / (pixel[0] - pixel[dark])
+        gain = (swing[0] - swing[dark]) / (pixel[0] - pixel[dark])
+
+    # Refer the late reading to the dark pixel's own swing, which is dark signal rather than offset
+    dark_swing = values[f"pixlate{dark}"] - values[f"signal{dark}"]
+    figures = {"reset_mv": 1e3 * (values[f"reset{dark}"] - values[f"vref{dark}"]),
+               "late_mv": 1e3 * (values[f"late{dark}"] - values[f"vref{dark}"] + gain * dark_swing)}
+    if rows > 1:
+        figures["gain"] = gain
     return figures
 
 

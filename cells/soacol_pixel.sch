@@ -16,13 +16,13 @@ C {lab_pin.sym} 540 -30 0 1 {name=l_Mfollower_D sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 0 0 0 {name=l_Mfollower_G sig_type=std_logic lab=pix}
 C {lab_pin.sym} 540 30 0 1 {name=l_Mfollower_S sig_type=std_logic lab=source}
 C {lab_pin.sym} 540 0 0 1 {name=l_Mfollower_B sig_type=std_logic lab=vss}
-T {source follower, 20 uA keeps it near weak inversion for gain} 560 40 0 0 0.2 0.2 {layer=8}
+T {source follower at 24 uA} 560 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=Mselect l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l_Mselect_D sig_type=std_logic lab=col}
 C {lab_pin.sym} 860 0 0 0 {name=l_Mselect_G sig_type=std_logic lab=sel}
 C {lab_pin.sym} 900 30 0 1 {name=l_Mselect_S sig_type=std_logic lab=source}
 C {lab_pin.sym} 900 0 0 1 {name=l_Mselect_B sig_type=std_logic lab=vss}
-T {twelve times the follower W/L, 4 mV drop at 20 uA at ff_hot. Four fingers with col on the inner drains cut the line junction} 920 40 0 0 0.2 0.2 {layer=8}
+T {twelve times the follower W/L, about 5 mV drop at 24 uA. Four fingers with col on the inner drains cut the line junction} 920 40 0 0 0.2 0.2 {layer=8}
 C {iopin.sym} -160 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -160 -170 0 0 {name=p2 lab=vrst}
 C {iopin.sym} -160 -140 0 0 {name=p3 lab=pix}

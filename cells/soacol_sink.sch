@@ -17,12 +17,12 @@ C {lab_pin.sym} 500 0 0 0 {name=l_Mdiode_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 30 0 1 {name=l_Mdiode_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 0 0 1 {name=l_Mdiode_B sig_type=std_logic lab=vss}
 T {5 uA reference, weak inversion for about 0.1 V saturation voltage} 560 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=Msink l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=Msink l=2u w=38.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l_Msink_D sig_type=std_logic lab=col}
 C {lab_pin.sym} 860 0 0 0 {name=l_Msink_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 900 30 0 1 {name=l_Msink_S sig_type=std_logic lab=stack}
 C {lab_pin.sym} 900 0 0 1 {name=l_Msink_B sig_type=std_logic lab=vss}
-T {four reference units, 20 uA, so the other rows dose leakage moves the follower current less. L 2 um for dose} 920 40 0 0 0.2 0.2 {layer=8}
+T {24 uA, so the 7.65 uA of dose leakage from the other rows moves the follower current and gain less. L 2 um for dose} 920 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=Mcap1 l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 1 {name=l_Mcap1_D sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l_Mcap1_G sig_type=std_logic lab=vbn}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 2340 -30 0 1 {name=l_Mcut_D sig_type=std_logic lab=stack}
 C {lab_pin.sym} 2300 0 0 0 {name=l_Mcut_G sig_type=std_logic lab=pd_n}
 C {lab_pin.sym} 2340 30 0 1 {name=l_Mcut_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2340 0 0 1 {name=l_Mcut_B sig_type=std_logic lab=vss}
-T {stacks a second off device under the sink in power-down, 7 mV drop at 20 uA. Wider leaks more into the line} 2360 40 0 0 0.2 0.2 {layer=8}
+T {stacks a second off device under the sink in power-down, 8 mV drop at 24 uA. Wider leaks more into the line} 2360 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2680 0 0 0 {name=Mrail l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2700 -30 0 1 {name=l_Mrail_D sig_type=std_logic lab=vrst}
 C {lab_pin.sym} 2660 0 0 0 {name=l_Mrail_G sig_type=std_logic lab=vbn}

@@ -13,9 +13,11 @@ architecture, each for the reason given in its own note or here:
 
 - Cs is 1.1 pF, a charge gain of 2.2 (follower gain of 0.82).
 - The OTA's folding sources carry 12 uA each (folding node collapse).
-- The sink carries 20 uA and has a stacked power-down switch (dose gain shift, power-down current).
+- The sink carries 24 uA and has a stacked power-down switch (dose gain shift, power-down current).
 - The DAC's reference is 1.44 uA, 32 units of 45 nA, so one step is about 0.65 mV at tt and the
   range still covers the raw offset at ss_cold.
+- The DAC's reference device takes its gate from vbt, a bias branch in soacol_amp (soacol_trim_bias),
+  and a fixed PMOS source from the same branch feeds fold_b (trim drift with temperature).
 - soacol_column has a col pin, where the other rows of the column attach.
 - The controller is instantiated inside soacol_column as soacol_ctrl. A bench includes one of two
   views: the co-simulated RTL (spice/soacol_ctrl_cosim.spice) or the synthesised kit cells
@@ -28,13 +30,122 @@ architecture, each for the reason given in its own note or here:
   cell also makes the pixel reset rail vrst.
 - The pixel's reset PMOS resets pix to vrst, about 130 mV below vdd, not to vdd (pixel reset above
   the well).
-- The wake takes 2 synchroniser clocks, 9 bias clocks and 5 search steps of 4 clocks (1 preset,
-  2 integrate, 1 strobe), so done comes 3.05 us after pd falls (wake at the worst row phase).
+- The wake takes 2 synchroniser clocks, 9 bias clocks and 5 search steps of 5 clocks (2 preset,
+  2 integrate, 1 strobe), so done comes 3.55 us after pd falls (wake at the worst row phase).
 - Only the clock gate, the pd inverter and the reset synchroniser stay on vdd in power-down. The
   controller's clock gate, the hand-over flop, the phase gates and the ready buffer sit on vddc,
   and each of their outputs that reaches the vdd domain has one NMOS clamp to vss.
 - soacol_ota, soacol_sc and soacol_dac are drawn in Magic and simulated after extraction. Cs and Cf
   are 11 and 5 units of 100 fF, and each DAC unit is its own 0.5/4 um device.
+
+Wake at the worst row phase
+---------------------------
+The first wake waited 20 clocks for the bias nodes and ran search steps of 9 clocks, so done came
+6.8 us after pd fell. The hand-over waits for the next rising phi1, and with phi1 rising just
+before done it waited a whole row: 12.84 us to the first settled row at ss_cold (column bench,
+rows moved by 3.4 us). The column bench showed every bias node settled within 0.89 us of pd falling
+(vcn is the slowest, at ss and 105 C), so the bias wait is now 9 clocks.
+
+The search steps were first cut to 4 clocks (1 preset, 2 integrate, 1 strobe). That held at the
+three corners (wake 9.03 us at tt and 9.05 us at ss_cold), but at ss, -40 C and 1.32 V the wake left
+out 6.3 mV from vref (column bench at that crossing, with maximum step 1 ns). The comparator's
+decisions followed the integration, but one preset clock did not bring the open-loop OTA back from
+the previous step's excursion, so each step started from a state that the trim bench, which starts
+every step from an operating point, never sees. With 2 preset clocks the same run leaves 0.46 mV.
+Each step is now 5 clocks (2 preset, 2 integrate, 1 strobe), so done comes 3.55 us after pd falls.
+Two integrate clocks give the open-loop integration a gain of about 10 instead of 34, and the trim
+bench still holds the offset after trim to 1.15 mV over 20 samples at ss_cold.
+
+Trim drift with temperature
+---------------------------
+A code found at one temperature limit and read at the other left up to 3.78 mV, with 5 of 20 samples
+above 2 mV (drift bench, extracted core, tt). Without mismatch the DAC's step rose from 0.57 mV at
+-40 C to 0.99 mV at 105 C (bench-top). The input pair's gm falls by 35 % over that range, and the
+reference current rises by about 20 % because the 2.3 um reference device has a higher threshold
+than the 8 um vbn diode.
+
+The raw offset at code 16 has two parts. The systematic part (-1.9 mV at -40 C, -3.1 mV at 105 C,
+no mismatch) is a current and scales with the old step. The random part over the 20 samples is
+mostly threshold offset, with a sigma of 1.6 mV that does not change with temperature, against 0.25
+mV of current offset. A step that follows gm suits the random part but would leave the systematic
+part to drift by about 1.1 mV.
+
+Both parts now get a correction of their own kind, in soacol_amp, so the drawn cells are unchanged.
+A PMOS mirror fed from vbn (vtp) drives the vbt diode, a 3/0.5 um NMOS whose threshold is about 50 mV
+above that of the DAC's reference device. The reference current then scales as exp(dVt / n Ut), and
+the step is 0.63, 0.64 and 0.68 mV at -40, 27 and 105 C (bench-top). A 0.7/4 um PMOS on vtp feeds
+fold_b a fixed current, which leaves a systematic offset of -0.2 mV or less. A PMOS switch opens the
+branch in power-down, because its 4/2 um NMOS would otherwise leak 75 nA at ff_hot with vdd across it.
+
+==================================================================  ===============  ===============
+Figure                                                              Before           After
+==================================================================  ===============  ===============
+Drift, worst of 20 samples at tt (drift bench)                      3.78 mV          1.24 mV
+Step at ff_hot, no mismatch (bench-top)                             1.05 mV          0.67 mV
+Shorter side of the correctable raw offset at ss_cold (bench-top)   5.9 mV           7.0 mV
+Offset after trim, 3 samples at ss_cold and ff_hot (trim bench)     0.18 to 1.59 mV  0.39 to 1.23 mV
+Power-down current added at ff_hot (bench-top)                      none             3 nA
+==================================================================  ===============  ===============
+
+A code found at 27 C holds over the whole range in every sample (tolerance_c of 67 C, drift bench,
+with readings at 0, -13, -40, 47, 67, 87 and 105 C; the committed bench reads at -13, -40, 67 and 105 C).
+The largest offset it reaches is 1.29 mV. Before, sample 11 (the worst of the drift run) reached
+1.81 mV at 105 C from the same start.
+
+The branch draws about 3.7 uA at tt (bench-top). It is its own subcircuit, soacol_trim_bias, which
+the loop bench also places, and the dose bench puts it under the dose set with the listed cells.
+
+Drawn core
+----------
+soacol_ota, soacol_sc and soacol_dac are drawn in Magic Tcl from the kit's device generators
+(layout/), with zero DRC errors and an LVS match in the core configuration. The input pair is one
+8-finger row in AABBBBAA order with dummies, the folding sources are two rows of AABB over BBAA and
+the NMOS mirror is ABBA. Cs and Cf are 11 and 5 units of 8.11 um (99.96 fF each) in a 9 by 5 array
+whose outer ring and five inner places are dummies, so Cs and Cf share their centroid. The DAC's 32
+units of 0.5/4 um sit in an 8 by 4 common-centroid array inside a ring of 28 dummies, with the
+reference branch at one side. The cells are 39.0 x 44.2 um, 88.6 x 59.2 um and 62.3 x 25.3 um.
+
+Drawing needed three schematic changes with the same electrical totals: the OTA's finger counts
+follow the drawn fingers, the capacitors are written as m=11 and m=5 units (1.0995 pF and 0.4998 pF
+against 1.0978 pF and 0.5031 pF before, ngspice .ac at tt), and each DAC bit is written as m units.
+The estimated wire loads inside the three cells are gone. The wiring between them is estimated in
+soacol_amp (out 12 fF, sum 5 fF, fold_a and fold_b 7 fF each).
+
+Magic's IHP generators need care: poly contacts at the default place break the Metal1, Metal2 and
+Via1 spacing on devices 0.3 um wide or less (gate_to_polycont 0.4 clears it), a device with one gate
+contact is not centred on its origin, and a saved .mag refers to generated cells that are never
+written, so each script deletes its old .mag before it loads the cell. Extracted netlists number
+their devices, so the dose bench finds its classes by each device's connections, and the column
+bench unbalances the amplifier with 0.5 uA drawn from out instead of a threshold shift on a named
+device.
+
+Redrawn schematics
+------------------
+The three core schematics were redrawn with wires, supplies at the top and bottom and matched
+devices side by side. Each new netlist was compared with the earlier one device by device (names,
+models, pins, W, L) and was equal apart from the changes listed under Drawn core. The pixel, sink,
+comparator and header keep their label grids for now.
+
+Crossings of the ranges
+-----------------------
+Each block's shortest bench was run once, outside CI, at six crossings that the three sign-off
+corners leave out: ss at 105 C and 1.08 V (ss_hot_low), ff at 105 C and 1.08 V (ff_hot_low), ss and
+ff at -40 C and 1.32 V (ss_cold_high, ff_cold_high), ff devices with wcs passives at 105 C and
+1.32 V (ff_wcs), and ss devices with bcs passives at -40 C and 1.08 V (ss_bcs). The record, with
+every figure, is doc/crossings.csv (``make crossings``, extracted core). In short:
+
+- pixel: 44 to 107 mV below the well, dark drift at most 2.9 mV in 10 us (ff_hot_low). The least
+  margin is at ss_bcs, where the rppd rail drops only 96 mV.
+- amplifier loop: phase margin 89.8 deg or more. Readout noise at most 534 uV (ff_hot_low).
+- settling: 972 ns at ss_hot_low, the closest to the 1000 ns limit, and 929 ns at ff_wcs.
+- linearity: range 252 mV or more with INL at most 0.10 %.
+- trim without mismatch: 0.30 mV or less after trim.
+- whole column: COLUMN_SUMMARY
+
+Two failures were found at the crossings and mended. At ss_cold_high the wake left the column 6.3 mV
+off (wake at the worst row phase), and the column bench stopped with 'timestep too small' while the
+comparator regenerated. The bench now limits its step to 1 ns and sets gmin to 10 pS, and the
+wake steps have 2 preset clocks. The ss_cold_high case stays in the crossings record.
 
 Folding node collapse
 ---------------------
@@ -95,6 +206,16 @@ reverse bias), with a photocurrent source. The offset, dose, drift, inl, settle 
 read the pixel through its own reset and this model, and light it with a photocurrent before the
 signal sample.
 
+Late offset reading against a drifting pixel
+---------------------------------------------
+The trim, dose and drift benches read the offset twice: out minus vref in the reset set-up, and out
+minus vref late in the amplify phase, which also holds the reset switch's injection. Once the dark
+row came from the photodiode model, the late reading also held the dark pixel's own drift between
+its reset and its signal sample, 1.63 mV at the output at ff_hot where the dark row follows the lit
+one (dose bench, no mismatch), against 0.19 mV once referred. That drift is dark signal, which the
+pixel bench bounds, so the late reading now adds back the row gain times the dark pixel's measured
+swing (the measured gain with two rows, 1.78 with one).
+
 Simulator traps
 ---------------
 - A MOS capacitor whose drain, source and bulk all sit on node 0 showed only its overlap capacitance.
@@ -114,9 +235,15 @@ Simulator traps
 Dose gain shift
 ---------------
 With a 15 uA sink the dose gain shift was 1.13 % at tt against 1 % (dose bench, schematic, no
-mismatch). The 255 other rows' leakage (7.65 uA) halves the follower current and moves its gain.
-The sink now carries 20 uA (four reference units), and the shift is 0.76 % at tt on the same bench.
+mismatch). The 255 other rows' leakage (7.65 uA) takes current from the follower and moves its gain.
+The sink then carried 20 uA, and the shift was 0.76 % at tt on the same bench.
 
+Once the pixel resets to vrst and the dose bench reads it through the photodiode model, the shift
+rose to 1.69 % at tt (no mismatch, schematic). Two causes were found. The lit row's photocurrent
+still flowed at the signal sample, which took 4 % off the measured gain and doubled its dose
+sensitivity. The photocurrent now stops 0.1 us before the sample (1.18 % with it fixed, bench-top).
+The lower operating point left the follower more sensitive to its current, so the sink now carries
+24 uA, and the shift is 0.80 % at tt (dose bench, extracted core, no mismatch).
 Controller on transistors through the wake
 ------------------------------------------
 The synthesised controller (92 kit cells, 17 flip-flops) behind its header stops ngspice with
@@ -142,7 +269,7 @@ Three changes brought it to 0.60 uA at ff_hot (power bench, extracted core):
   NMOS per output that reaches the vdd domain holds it low while pd is high. Four kit cells remain on
   vdd.
 - The column line leaked mostly through the sink's cut device, not through the select devices. The
-  cut device is now 8/0.5 um instead of 32/0.5 um (7 mV drop at 20 uA), which took the line's
+  cut device is now 8/0.5 um instead of 32/0.5 um (8 mV drop at 24 uA), which took the line's
   leakage from 0.30 to 0.11 uA with the line at 1 V (bench-top, sink alone).
 - The select device has the line on its two inner drains, which are smaller than its three outer
   sources.
@@ -162,8 +289,5 @@ Open misses
 -----------
 These are recorded in ``signoff/pending`` with their best figures:
 
-- A code found at one temperature limit and read at the other leaves up to 3.5 mV (drift bench,
-  schematic, 20 samples at tt, 6 above 2 mV). The trim corrects by a current, and the input pair's gm
-  falls as temperature rises, so the correction does not track the threshold offset.
-- The strike recovery is 634 to 731 ns over the three corners against 500 ns (strike bench,
-  schematic, worst at ff_hot). vbn dips by about 0.2 V and recovers through the 5 pF.
+- The strike recovery is 673 ns at tt and 741 ns at ff_hot against 500 ns (strike bench, extracted
+  core). vbn dips by about 0.2 V and recovers through the 5 pF.

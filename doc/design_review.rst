@@ -99,9 +99,10 @@ the last column.
      - Covered by
    * - phi1 rises just before done, so the hand-over waits a whole row: wake 12.84 us at ss_cold
      - high
-     - The bias wait is 9 clocks (the slowest bias node settles in 0.8 us) and each search step is 4
-       clocks (1 preset, 2 integrate, 1 strobe), so done comes 3.05 us after pd falls
-     - column bench, with phi1 rising 30 ns before done at every corner
+     - The bias wait is 9 clocks (the slowest bias node settles in 0.89 us) and each search step is 5
+       clocks (2 preset, 2 integrate, 1 strobe), so done comes 3.55 us after pd falls. One preset
+       clock failed at ss, -40 C and 1.32 V
+     - column bench, with phi1 rising 30 ns before done at every corner, and at the crossings
    * - The iref pin is shorted to vss in power-down, so 5 uA flows that i(vdd) does not see
      - high
      - A PMOS switch (gate pd) now sits between the iref pin and the reference diode. Every bench
@@ -122,8 +123,9 @@ the last column.
      - pixel bench (rows pixel_well and pixel_drift) at every corner
    * - A code found at one temperature limit leaves 3.58 mV at the other
      - medium
-     - One design attempt at a DAC reference that tracks the input pair's gm, recorded in the design
-       notes, and a row for the temperature change that a code found at 27 C tolerates
+     - The DAC's reference now follows the input pair's gm through a short-channel diode, and a fixed
+       current cancels the OTA's own imbalance. A row holds the temperature change that a code found
+       at 27 C tolerates
      - drift bench (rows trim_drift and trim_tolerance)
    * - The leaf schematics have no wires
      - medium

@@ -11,7 +11,8 @@ module soacol_ctrl (
   localparam logic COMP_OVERSHOOT = 1'b1;
 
   localparam int BIAS_CLOCKS = 9;
-  localparam int STEP_CLOCKS = 4;
+  localparam int STEP_CLOCKS = 5;
+  localparam int PRESET_CLOCKS = 2;
   localparam int STROBE_SLOT = STEP_CLOCKS - 1;
   localparam int LAST_STEP   = 4;
 
@@ -89,7 +90,7 @@ module soacol_ctrl (
 
   // Decode strobes from next state
   always_comb begin
-    preset_next = (state_next == WAIT) || (state_next == SEARCH && count_next == '0);
+    preset_next = (state_next == WAIT) || (state_next == SEARCH && count_next < 5'(PRESET_CLOCKS));
     strobe_next = (state_next == SEARCH && count_next == 5'(STROBE_SLOT));
   end
 

@@ -49,8 +49,8 @@ pixel resets to an internal rail about 130 mV below vdd, so the edges of rst_n a
 below the well of its reset device. sel may stay high through the whole row.
 
 From a falling pd the controller waits 2 clocks for its synchronised reset, 9 clocks for the bias
-nodes, and 20 clocks for the five search steps (1 preset, 2 integrate and 1 strobe clock each).
-done then rises 3.05 us after pd falls, and the controller stops its own clock. The column is
+nodes, and 25 clocks for the five search steps (2 preset, 2 integrate and 1 strobe clock each).
+done then rises 3.55 us after pd falls, and the controller stops its own clock. The column is
 handed back to phi1 and phi2 at the next rising phi1, so the worst row phase (phi1 rising just
 before done) costs one whole row. The column bench runs at that phase.
 
@@ -58,8 +58,8 @@ before done) costs one whole row. The column bench runs at that phase.
 | --- | --- | --- |
 | reset synchroniser | 2 | 0.15 us |
 | bias wait | 9 | 1.05 us |
-| search, 5 steps | 20 | 3.05 us |
-| first rising phi1 after done | up to one row | up to 7.05 us |
+| search, 5 steps | 25 | 3.55 us |
+| first rising phi1 after done | up to one row | up to 7.55 us |
 | first row settled | | within 10 us |
 
 The trim holds for a limited temperature change. Cycle pd to trim again once the die temperature
@@ -99,30 +99,51 @@ row whose output follows its pixel within 0.37 mV (0.1 % of the 370 mV span), an
 when the offset read after the wake is within 2 mV. The column bench unbalances the input pair by
 4 mV for that purpose.
 
+## Drawn core
+
+soacol_ota, soacol_sc and soacol_dac are drawn in Magic Tcl from the kit's device generators
+(layout/) and every column bench simulates them as extracted. Their configuration,
+`signoff/soacol_core.toml`, holds them to zero DRC errors, an LVS match and the settling row on the
+extracted cells. `scripts/check_rules.py` measures LU.b and the wide-metal spacing rules on the
+same GDS files. The pictures are made by `scripts/layout_png.py` from the built layouts.
+
+| soacol_ota (39.0 x 44.2 um) | soacol_sc (88.6 x 59.2 um) | soacol_dac (62.3 x 25.3 um) |
+| --- | --- | --- |
+| ![soacol_ota](doc/layout_soacol_ota.png) | ![soacol_sc](doc/layout_soacol_sc.png) | ![soacol_dac](doc/layout_soacol_dac.png) |
+
 ## Use
 
 Build everything and run the column bench (wake, trim and two rows, typical corner):
 
     make sim
 
-Run the whole check that CI runs (build, unit tests, `signoff run`, and the pending list):
+Run the whole check that CI runs (build, unit tests, the layout rule script, `signoff run` on both
+configurations, and the pending list):
 
     make test
 
+Run each block's shortest bench at the crossings of the ranges that the three corners leave out
+(outside CI, about 40 minutes). The record goes to `doc/crossings.csv`:
+
+    make crossings
+
 The project needs the sign-off command `signoff` (on PATH on this machine), with xschem, ngspice,
-Icarus Verilog, Yosys and the IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. Until the items in `signoff/pending` are closed the run ends with
-`SIGNOFF OPEN`.
+Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python module and the IHP SG13G2 PDK under
+`PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Until the items in
+`signoff/pending` are closed the run ends with `SIGNOFF OPEN`.
 
 ## Layout of the project
 
 | Folder | Contents |
 | --- | --- |
 | cells | leaf cells, xschem schematics and symbols |
+| layout | Magic Tcl scripts of the drawn core cells |
 | spice | soacol_amp, soacol_column and the controller's co-simulation view |
 | rtl | the controller |
-| benches | ngspice testbenches and the trim and dose command benches |
+| benches | ngspice testbenches and the trim, dose, drift and power command benches |
 | soacol | measurement code used by the benches' post steps |
-| scripts | controller synthesis and its transistor-level netlist writer |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | design notes and the design review |
+| scripts | controller synthesis and netlist writer, layout rule check, layout pictures, crossings |
+| signoff | the configurations, the locked limits and the pending list |
+| crossings | the configuration of the crossing runs |
+| tests | unit tests, and the planted faults under tests/faults |
+| doc | design notes, design review, crossings record and layout pictures |
