@@ -18,12 +18,12 @@ or run that covers it, or says that the part is not built yet.
      - high
      - The controller sits in its own vddc domain behind a stacked PMOS header, with an always-on
        clock gate, output clamps and a two-flop synchroniser. It stops its own clock after the trim
-     - power bench at every corner with the synthesised controller as kit cells. It misses at
-       ff_hot (1.17 uA) and stays pending
+     - power bench at every corner with the synthesised controller as kit cells (0.60 uA at
+       ff_hot, see the repair below)
    * - Wake counted to ready, and a hand-over in the middle of a row corrupts the first row
      - high
-     - Steps of 9 clocks, hand-over at the first rising phi1 after done, wake timed to the first
-       released row settled
+     - Steps of 9 clocks (5 since the review of the first cut), hand-over at the first rising phi1
+       after done, wake timed to the first released row settled
      - column bench, which hands over inside a row and prints wake_us
    * - The search truncates, and the comparator was budgeted at one sigma
      - medium
@@ -45,7 +45,8 @@ or run that covers it, or says that the part is not built yet.
    * - The DAC's PMOS bias cannot start within the bias wait
      - high
      - 1.44 uA reference with 0.3 pF on vbd
-     - column bench, which prints each bias node's settled time (0.4 to 0.85 us against a 2 us wait)
+     - column bench, which prints each bias node's settled time (up to 0.89 us after pd falls, against
+       a wait that ends at 1.05 us)
    * - Cascode biases with 10 pF miss the bias wait
      - medium
      - 0.4 pF on each cascode bias, 5 pF on vbn only
@@ -67,8 +68,7 @@ or run that covers it, or says that the part is not built yet.
      - medium
      - A trim run that keeps the code from one temperature limit and reads at the other, and a
        datasheet limit on the temperature change between wakes
-     - drift bench, 20 samples at tt. It misses, 3.5 mV worst, and stays pending until the
-       datasheet gives the temperature change after which pd must be cycled
+     - drift bench, 20 samples at tt, with the repair below
    * - The wake row passes with the column left uncalibrated, for example with the comparator's sign
        reversed
      - high
