@@ -83,6 +83,9 @@ def power_down_stimulus(vdd):
         driven("cal", "0"), driven("preset", "0"), driven("strobe", "0"), driven("line", "0"), driven("reset", "0"),
         driven("sel", "0"), driven("rst_n", f"pwl 0 0 0.2u 0 0.21u {vdd}"),
         PHOTODIODE,
+        # Stronger node shunts (100 pA/V) let the power-down operating point converge with floating
+        # nodes under the dose set; the line's 7.65 uA of leakage dwarfs them.
+        ".option rshunt=1e10",
         ".tran 10n 5u",
         ".control\nrun",
         "meas tran line_max max v(col) from=1u to=5u",

@@ -54,7 +54,9 @@ the previous step's excursion, so each step started from a state that the trim b
 every step from an operating point, never sees. With 2 preset clocks the same run leaves 0.46 mV.
 Each step is now 5 clocks (2 preset, 2 integrate, 1 strobe), so done comes 3.55 us after pd falls.
 Two integrate clocks give the open-loop integration a gain of about 10 instead of 34, and the trim
-bench still holds the offset after trim to 1.15 mV over 20 samples at ss_cold.
+bench still holds the offset after trim to 1.53 mV over 20 samples at each corner (worst at ss_cold,
+whole run). The wake at the worst row phase is 9.56 to 9.61 us at the three corners (column bench,
+whole run) and at most 9.69 us at the crossings.
 
 Trim drift with temperature
 ---------------------------
@@ -116,7 +118,7 @@ Via1 spacing on devices 0.3 um wide or less (gate_to_polycont 0.4 clears it), a 
 contact is not centred on its origin, and a saved .mag refers to generated cells that are never
 written, so each script deletes its old .mag before it loads the cell. Extracted netlists number
 their devices, so the dose bench finds its classes by each device's connections, and the column
-bench unbalances the amplifier with 0.5 uA drawn from out instead of a threshold shift on a named
+bench unbalances the amplifier with 0.35 uA drawn from out instead of a threshold shift on a named
 device.
 
 Redrawn schematics
@@ -137,10 +139,11 @@ every figure, is doc/crossings.csv (``make crossings``, extracted core). In shor
 - pixel: 44 to 107 mV below the well, dark drift at most 2.9 mV in 10 us (ff_hot_low). The least
   margin is at ss_bcs, where the rppd rail drops only 96 mV.
 - amplifier loop: phase margin 89.8 deg or more. Readout noise at most 534 uV (ff_hot_low).
-- settling: 972 ns at ss_hot_low, the closest to the 1000 ns limit, and 929 ns at ff_wcs.
+- settling: 972 ns at ss_hot_low, the closest to the 1000 ns limit, and 928 ns at ff_wcs.
 - linearity: range 252 mV or more with INL at most 0.10 %.
 - trim without mismatch: 0.30 mV or less after trim.
-- whole column: COLUMN_SUMMARY
+- whole column: gain 1.704 to 1.816, wake 9.49 to 9.69 us at the worst row phase (9.69 us at
+  ss_hot_low), offset after the wake at most 0.75 mV (ff_wcs).
 
 Two failures were found at the crossings and mended. At ss_cold_high the wake left the column 6.3 mV
 off (wake at the worst row phase), and the column bench stopped with 'timestep too small' while the
@@ -189,8 +192,9 @@ drift at ff_hot. A 2.5 pF MOS capacitor on vrst leaked 1.2 uA at ff_hot through 
 across it, so vrst carries 1 pF of MIM to vdd instead. The reset device is 0.15/1 um, which keeps its
 off current low while pix sits above vrst.
 
-The pixel bench reads the margin below vdd and the dark drift over 10 us unselected: 82 mV and
-0.87 mV at tt, 70 mV and 2.1 mV at ss_cold, 79 mV and 3.1 mV at ff_hot. The remaining drift at tt is
+The pixel bench reads the margin below vdd and the dark drift over 10 us unselected. Over the three
+corners the margin is at least 65.7 mV (ss_cold) and the drift at most 3.6 mV (ff_hot), in the whole
+run with the 24 uA sink. The remaining drift at tt is
 the follower's gate current (about 2 pA) and the follower's source creeping up while unselected.
 The drift row's limit of 5 mV is 2 mV in a 4 us row, 1 % of the linear range.
 
@@ -224,6 +228,11 @@ Simulator traps
 - The column's operating point in power-down failed on floating nodes (nan on the OTA's mirror node).
   The configuration sets ``rshunt=1e12``, which adds 1 pA per volt from each node to ground. A supply
   ramp from 0 V with ``uic`` did not finish 1.5 us in 10 minutes.
+- The dose bench's power-down deck found no operating point for one mismatch sample (tt, sample 12,
+  whole run) with the configuration's node shunts of 1 pA/V. That deck sets rshunt to 1e10 (100 pA/V),
+  which is small against the 7.65 uA of line leakage that it watches.
+- The column bench stopped with 'timestep too small' while the comparator regenerated at ss, -40 C
+  and 1.32 V. It limits its step to 1 ns and sets gmin to 10 pS.
 - One ngspice process can run the Icarus controller only once: a second instance or a second
   analysis stops with "This VVP simulation has already run". The column bench therefore injects its
   known offset with one sign per corner (positive at tt and ff_hot, negative at ss_cold) and runs one
