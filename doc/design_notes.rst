@@ -298,5 +298,5 @@ Open misses
 -----------
 These are recorded in ``signoff/pending`` with their best figures:
 
-- The strike recovery is 673 ns at tt and 741 ns at ff_hot against 500 ns (strike bench, extracted
-  core). vbn dips by about 0.2 V and recovers through the 5 pF.
+- The strike recovery is 621 to 734 ns over the three corners, worst at ff_hot, against 500 ns
+  (strike bench, extracted core, whole run). vbn dips by about 0.2 V and recovers through the 5 pF.

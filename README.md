@@ -5,8 +5,10 @@ image sensors of nuclear-plant inspection cameras. It reads a 3T pixel through a
 sink and a double-sampling switched-capacitor amplifier, and drives the next stage's 1 pF. At every
 wake a SystemVerilog controller trims the amplifier's offset with a 5-bit PMOS current DAC against a
 StrongARM comparator, so offset drift from total dose is removed in the field. No NMOS diffusion
-touches the integrating node (the pixel reset is PMOS), and every static bias node carries MOS
-capacitance.
+touches the integrating node (the pixel reset is PMOS, onto a reset rail that the sink holds about
+130 mV below vdd), and every bias mirror node carries MOS capacitance. The reset rail carries a MIM
+capacitor instead, because a MOS capacitor with the full rail across its thin oxide leaks 1.2 uA at
+105 C.
 
 ```
  vdd  rst_n  sel                                  phi1 phi2 (row timing)
@@ -89,7 +91,7 @@ their schematics, so each figure is marked extracted core. A row marked pending 
 | Settling to 0.1 % into 1 pF | 1000 ns | 863 ns | ff_hot | settle bench, extracted core | met |
 | Active power | 100 uW | 76.1 uW | tt | power bench, extracted core | met |
 | Power-down current | 1 uA | 0.605 uA | ff_hot | power bench, extracted core | met |
-| Offset after recalibration under dose, 20 samples | 2 mV | DOSE_OFFSET | DOSE_CORNER | dose bench, extracted core | met |
+| Offset after recalibration under dose, 20 samples | 2 mV | 1.44 mV | tt | dose bench, extracted core | met |
 | Gain shift under dose | 1 % | 0.897 % | ss_cold | dose bench, extracted core | met |
 | Settling of the amplifier core alone into 1 pF | 1000 ns | 603 ns | ss_cold | settle bench of soacol_core, extracted | met |
 | Strike recovery (stretch) | 500 ns | 734 ns | ff_hot | strike bench, extracted core | missed, pending |
