@@ -47,8 +47,9 @@ rows moved by 3.4 us). The column bench showed every bias node settled within 0.
 (vcn is the slowest, at ss and 105 C), so the bias wait is now 9 clocks.
 
 The search steps were first cut to 4 clocks (1 preset, 2 integrate, 1 strobe). That held at the
-three corners (wake 9.03 us at tt and 9.05 us at ss_cold), but at ss, -40 C and 1.32 V the wake left
-out 6.3 mV from vref (column bench at that crossing, with maximum step 1 ns). The comparator's
+three corners (wake 9.03 us at tt and 9.05 us at ss_cold, column bench, schematic), but at ss, -40 C
+and 1.32 V the wake left out 6.3 mV from vref (column bench at that crossing, extracted core, with
+maximum step 1 ns). The comparator's
 decisions followed the integration, but one preset clock did not bring the open-loop OTA back from
 the previous step's excursion, so each step started from a state that the trim bench, which starts
 every step from an operating point, never sees. With 2 preset clocks the same run leaves 0.46 mV.
