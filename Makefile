@@ -14,7 +14,7 @@ DRAWN := soacol_ota soacol_sc soacol_dac
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layouts ctrl sim test pytest check-layout signoff pending crossings clean
+.PHONY: all netlists layouts ctrl sim test pytest check-layout signoff pending crossings clean model-transfer model-trim flow datasheet-plots
 
 all: netlists layouts ctrl
 
@@ -37,9 +37,9 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "layout: $@ was not written, see build/layout/$*.magic.log"; exit 1; }
 
 # Compile the controller for d_cosim
-build/ctrl/soacol_ctrl.vvp: rtl/soacol_ctrl.sv
+build/ctrl/soacol_ctrl.vvp: rtl/soacol_ctrl.sv rtl/soacol_ctrl_cosim.sv
 	@mkdir -p build/ctrl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s soacol_ctrl_cosim -o $@ $^
 
 # Synthesise the controller to kit cells and write its transistor-level view
 build/ctrl/soacol_ctrl_gates.json: rtl/soacol_ctrl.sv scripts/ctrl_synth.tcl
@@ -82,3 +82,18 @@ clean:
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# Place and route the controller with the stock flow, then time it at slow and fast
+flow:
+	$(PYTHON) flow/run.py
+
+# Record the model's transfer and its trim over 1,000 columns, from a model bench run at tt, outside CI
+model-transfer: all
+	$(PYTHON) scripts/model_records.py transfer
+
+model-trim: all
+	$(PYTHON) scripts/model_records.py trim
+
+# Simulate afresh and draw the datasheet's plots into doc/, outside CI
+datasheet-plots: all
+	$(PYTHON) scripts/datasheet_plots.py

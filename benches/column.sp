@@ -46,7 +46,7 @@ iunbalance out vss dc 0
 * stopping ngspice ('timestep too small') at ss, -40 C and 1.32 V.
 .option gmin=1e-11
 .tran 2n 16.5u 0 1n
-.save v(out) v(pix) v(vref) v(ready) v(xcolumn.done) v(col) v(iref) v(xcolumn.xamp.xota.vbp) v(xcolumn.xamp.xota.vcp) v(xcolumn.xamp.xota.vcn) v(xcolumn.xamp.xdac.vbd)
+.save v(out) v(pix) v(vref) v(ready) v(pd) v(xcolumn.done) v(xcolumn.cal) v(xcolumn.strobe) v(xcolumn.trim0) v(xcolumn.trim1) v(xcolumn.trim2) v(xcolumn.trim3) v(xcolumn.trim4) v(col) v(iref) v(xcolumn.xamp.xota.vbp) v(xcolumn.xamp.xota.vcp) v(xcolumn.xamp.xota.vcn) v(xcolumn.xamp.xdac.vbd)
 
 .control
 * unbalance the amplifier by 0.35 uA drawn from out, 2.5 to 3.5 mV at the input, positive above 1.1 V
@@ -72,5 +72,5 @@ let wake_offset_mv = 1000*(lit_reset - vref_row)
 print offset gain wake_offset_mv
 set wr_singlescale
 set wr_vecnames
-wrdata column.data v(out) v(vref) v(pix) v(ready) v(iref) v(xcolumn.xamp.xota.vbp) v(xcolumn.xamp.xota.vcp) v(xcolumn.xamp.xota.vcn) v(xcolumn.xamp.xdac.vbd)
+wrdata column.data v(out) v(vref) v(pix) v(ready) v(pd) v(xcolumn.cal) v(xcolumn.strobe) v(xcolumn.trim0) v(xcolumn.trim1) v(xcolumn.trim2) v(xcolumn.trim3) v(xcolumn.trim4) v(iref) v(xcolumn.xamp.xota.vbp) v(xcolumn.xamp.xota.vcp) v(xcolumn.xamp.xota.vcn) v(xcolumn.xamp.xdac.vbd)
 .endc

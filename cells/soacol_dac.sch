@@ -250,7 +250,7 @@ N 3040 -250 3040 -320 {}
 N 2980 -220 2960 -220 {lab=vbd}
 N 2960 -220 2960 -140 {lab=vbd}
 N 3020 -190 3020 80 {lab=trim_b}
-T {fixed unit on trim_b, rounds the search to half a step} 3060 -200 0 0 0.2 0.2 {layer=8}
+T {fixed unit on trim_b, zero net imbalance at code 16} 3060 -200 0 0 0.2 0.2 {layer=8}
 N 20 -140 200 -140 {lab=vbd}
 N 200 -140 500 -140 {lab=vbd}
 N 500 -140 760 -140 {lab=vbd}

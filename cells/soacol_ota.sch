@@ -104,7 +104,7 @@ C {lab_pin.sym} 1420 -540 0 1 {name=l_Mfold_b_B sig_type=std_logic lab=vdd}
 T {matched to Mfold_a} 1370 -498 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -350 0 1 {name=Mcasc_a l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -350 0 0 {name=l_Mcasc_a_B sig_type=std_logic lab=vdd}
-T {PMOS cascode, L 2 um for 60 dB} 810 -308 0 0 0.2 0.2 {layer=8}
+T {PMOS cascode, L 2 um for output resistance} 810 -308 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -350 0 0 {name=Mcasc_b l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -350 0 1 {name=l_Mcasc_b_B sig_type=std_logic lab=vdd}
 T {matched to Mcasc_a} 1370 -308 0 0 0.2 0.2 {layer=8}

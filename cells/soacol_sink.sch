@@ -4,68 +4,116 @@ K {}
 V {}
 S {}
 E {}
-T {Soacol column sink and bias} -160 -260 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=Min l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 -30 0 1 {name=l_Min_S sig_type=std_logic lab=iref}
-C {lab_pin.sym} 140 0 0 0 {name=l_Min_G sig_type=std_logic lab=pd}
-C {lab_pin.sym} 180 30 0 1 {name=l_Min_D sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 180 0 0 1 {name=l_Min_B sig_type=std_logic lab=vdd}
-T {opens the iref pin in power-down, so no reference current flows} 200 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=Mdiode l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l_Mdiode_D sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 500 0 0 0 {name=l_Mdiode_G sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 540 30 0 1 {name=l_Mdiode_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 0 0 1 {name=l_Mdiode_B sig_type=std_logic lab=vss}
-T {5 uA reference, weak inversion for about 0.1 V saturation voltage} 560 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=Msink l=2u w=38.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 1 {name=l_Msink_D sig_type=std_logic lab=col}
-C {lab_pin.sym} 860 0 0 0 {name=l_Msink_G sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 900 30 0 1 {name=l_Msink_S sig_type=std_logic lab=stack}
-C {lab_pin.sym} 900 0 0 1 {name=l_Msink_B sig_type=std_logic lab=vss}
-T {24 uA, so the 7.65 uA of dose leakage from the other rows moves the follower current and gain less. L 2 um for dose} 920 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=Mcap1 l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 -30 0 1 {name=l_Mcap1_D sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l_Mcap1_G sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1260 30 0 1 {name=l_Mcap1_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 0 0 1 {name=l_Mcap1_B sig_type=std_logic lab=vss}
-T {half of the vbn capacitor, 5 pF in all sets the strike recovery} 1280 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=Mcap2 l=20u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l_Mcap2_D sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 0 0 0 {name=l_Mcap2_G sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1620 30 0 1 {name=l_Mcap2_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 0 0 1 {name=l_Mcap2_B sig_type=std_logic lab=vss}
-T {other half of the vbn capacitor} 1640 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 0 0 0 {name=Mdown l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 -30 0 1 {name=l_Mdown_D sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1940 0 0 0 {name=l_Mdown_G sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1980 30 0 1 {name=l_Mdown_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1980 0 0 1 {name=l_Mdown_B sig_type=std_logic lab=vss}
-T {pulls vbn to vss in power-down} 2000 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 0 0 0 {name=Mcut l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2340 -30 0 1 {name=l_Mcut_D sig_type=std_logic lab=stack}
-C {lab_pin.sym} 2300 0 0 0 {name=l_Mcut_G sig_type=std_logic lab=pd_n}
-C {lab_pin.sym} 2340 30 0 1 {name=l_Mcut_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2340 0 0 1 {name=l_Mcut_B sig_type=std_logic lab=vss}
-T {stacks a second off device under the sink in power-down, 8 mV drop at 24 uA. Wider leaks more into the line} 2360 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 0 0 0 {name=Mrail l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2700 -30 0 1 {name=l_Mrail_D sig_type=std_logic lab=vrst}
-C {lab_pin.sym} 2660 0 0 0 {name=l_Mrail_G sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2700 30 0 1 {name=l_Mrail_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2700 0 0 1 {name=l_Mrail_B sig_type=std_logic lab=vss}
-T {1.25 uA through the rail resistor sets the reset level 150 mV below vdd} 2720 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 3040 0 0 0 {name=Rrail w=0.5e-6 l=233e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-C {lab_pin.sym} 3040 -30 0 1 {name=l_Rrail_1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3040 30 0 1 {name=l_Rrail_2 sig_type=std_logic lab=vrst}
-T {120 kOhm of rppd, whose small temperature coefficient keeps the drop near 150 mV from -40 to 105 C. The kicks at the reset and select edges stay below the well} 3080 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=Crail model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3400 -30 0 1 {name=l_Crail_1 sig_type=std_logic lab=vrst}
-C {lab_pin.sym} 3400 30 0 1 {name=l_Crail_2 sig_type=std_logic lab=vdd}
-T {1 pF MIM holds vrst while a bright pixel resets. A MOS capacitor with 1.2 V across it leaks 1.2 uA at ff_hot} 3440 40 0 0 0.2 0.2 {layer=8}
-C {iopin.sym} -160 -200 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -160 -170 0 0 {name=p2 lab=iref}
-C {iopin.sym} -160 -140 0 0 {name=p3 lab=vbn}
-C {iopin.sym} -160 -110 0 0 {name=p4 lab=vrst}
-C {ipin.sym} -160 -80 0 0 {name=p5 lab=pd}
-C {ipin.sym} -160 -50 0 0 {name=p6 lab=pd_n}
-C {iopin.sym} -160 -20 0 0 {name=p7 lab=col}
-C {iopin.sym} -160 10 0 0 {name=p8 lab=vss}
+T {Soacol column sink and bias} -240 -560 0 0 0.5 0.5 {}
+C {iopin.sym} -240 -460 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 460 -380 0 1 {name=p2 lab=iref}
+C {iopin.sym} 1140 -200 0 0 {name=p3 lab=vbn}
+C {iopin.sym} 1920 -180 0 0 {name=p4 lab=vrst}
+C {ipin.sym} 180 -240 0 0 {name=p5 lab=pd}
+C {ipin.sym} 120 100 0 1 {name=p6 lab=pd_n}
+C {iopin.sym} -240 -380 0 1 {name=p7 lab=col}
+C {iopin.sym} -240 320 0 1 {name=p8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -240 0 0 {name=Min l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -100 0 0 {name=l_Msink_B sig_type=std_logic lab=vss}
+T {24 uA, so the 7.65 uA of dose
+leakage from the other rows
+moves the follower current
+and gain less. L 2 um for dose} 40 -210 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=Mdiode l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 100 0 0 {name=l_Mcut_B sig_type=std_logic lab=vss}
+T {stacks a second off device
+under the sink in power-down,
+8 mV drop at 24 uA.
+Wider leaks more into the line} 40 150 0 0 0.2 0.2 {layer=8}
+N -20 -130 -20 -380 {}
+N -20 -380 -240 -380 {}
+N -20 -70 -20 70 {}
+C {lab_wire.sym} -20 0 0 0 {name=l_stack sig_type=std_logic lab=stack}
+N -20 130 -20 320 {}
+N 20 100 120 100 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 1 {name=Msink l=2u w=38.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 0 0 1 {name=l_Mdown_B sig_type=std_logic lab=vss}
+T {pulls vbn to vss
+in power-down} 370 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 120 0 0 {name=Mcap1 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 0 0 1 {name=l_Mdiode_B sig_type=std_logic lab=vss}
+T {5 uA reference, weak inversion
+for about 0.1 V saturation voltage} 650 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=Mcap2 l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 -240 0 1 {name=l_Min_B sig_type=std_logic lab=vdd}
+T {opens the iref pin in power-down,
+so no reference current flows} 700 -250 0 0 0.2 0.2 {layer=8}
+N 640 -270 640 -380 {}
+N 640 -380 460 -380 {}
+N 180 -240 260 -240 {}
+N 260 -240 600 -240 {}
+N 260 -240 260 0 {}
+N 260 0 320 0 {}
+N 640 -210 640 -100 {}
+N 640 -100 640 -60 {}
+N 640 -60 640 -30 {}
+N 600 0 600 -60 {}
+N 600 -60 640 -60 {}
+N 360 -30 360 -100 {}
+N 360 30 360 320 {}
+N 640 30 640 320 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=Mdown l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of the vbn capacitor, 1.25 pF
+in all, small for a fast strike
+recovery, see the design notes} 1100 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 1 {name=Mcut l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {other half of the
+vbn capacitor} 1380 40 0 0 0.2 0.2 {layer=8}
+N 1000 120 1000 -100 {}
+N 1040 90 1080 90 {}
+N 1080 90 1080 120 {}
+N 1040 120 1080 120 {}
+N 1080 120 1080 320 {}
+N 1040 150 1040 320 {}
+N 1280 120 1280 -100 {}
+N 1320 90 1360 90 {}
+N 1360 90 1360 120 {}
+N 1320 120 1360 120 {}
+N 1360 120 1360 320 {}
+N 1320 150 1320 320 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 120 0 0 {name=Mrail l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 120 0 1 {name=l_Mrail_B sig_type=std_logic lab=vss}
+T {1.25 uA through the rail resistor
+sets the reset level
+150 mV below vdd} 1660 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rppd.sym} 1600 -300 0 0 {name=Rrail w=0.5e-6 l=233e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {120 kOhm of rppd, whose small temperature
+coefficient keeps the drop near 150 mV
+from -40 to 105 C. The kicks at the reset
+and select edges stay below the well} 1340 -420 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1800 -300 2 0 {name=Crail model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {1 pF MIM holds vrst while a bright
+pixel resets. A MOS capacitor with
+1.2 V across it leaks 1.2 uA at ff_hot} 1840 -320 0 0 0.2 0.2 {layer=8}
+N 1560 120 1560 -100 {}
+N 1600 150 1600 320 {}
+N 1600 -330 1600 -460 {}
+N 1800 -330 1800 -460 {}
+N 1600 -270 1600 -180 {}
+N 1600 -180 1600 90 {}
+N 1800 -270 1800 -180 {}
+N 1600 -180 1800 -180 {}
+N 1800 -180 1920 -180 {}
+N 20 -100 360 -100 {}
+N 360 -100 640 -100 {}
+N 640 -100 1000 -100 {}
+N 1000 -100 1080 -100 {}
+N 1080 -100 1280 -100 {}
+N 1280 -100 1560 -100 {}
+N 1080 -100 1080 -200 {}
+N 1080 -200 1140 -200 {}
+N -240 -460 1600 -460 {}
+N 1600 -460 1800 -460 {}
+N -240 320 -20 320 {}
+N -20 320 360 320 {}
+N 360 320 640 320 {}
+N 640 320 1040 320 {}
+N 1040 320 1080 320 {}
+N 1080 320 1320 320 {}
+N 1320 320 1360 320 {}
+N 1360 320 1600 320 {}

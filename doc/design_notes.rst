@@ -14,6 +14,7 @@ architecture, each for the reason given in its own note or here:
 - Cs is 1.1 pF, a charge gain of 2.2 (follower gain of 0.82).
 - The OTA's folding sources carry 12 uA each (folding node collapse).
 - The sink carries 24 uA and has a stacked power-down switch (dose gain shift, power-down current).
+- vbn carries 1.25 pF of MOS capacitance instead of 5 pF (strike recovery).
 - The DAC's reference is 1.44 uA, 32 units of 45 nA, so one step is about 0.65 mV at tt and the
   range still covers the raw offset at ss_cold.
 - The DAC's reference device takes its gate from vbt, a bias branch in soacol_amp (soacol_trim_bias),
@@ -166,6 +167,14 @@ made stronger (1/2 um), which puts the folding nodes about 0.18 V below vdd, and
 L of 2 um. The open-loop gain rose to 61 dB into 1.5 pF at tt (bench-top). The vcn diode was widened to 1.5/4 um
 after the left NMOS cascode of the mirror was found with 35 mV across it (bench-top).
 
+The model bench later measured the OTA's open-loop gain in the column, at code 16 with the trim
+bias branch and the DAC's currents in the folding nodes, by a dc sweep: 44 to 45 dB (166 to 170 V/V)
+over the three corners (model bench, extracted core). The folding sources there have 0.13 V across
+them against a saturation voltage of 0.22 V, and the mirror 0.12 V against 0.16 V, so both run in
+triode. The 61 dB above predates the trim bias branch and its balance current. The finite gain takes
+the charge gain from 2.2 to 2.15, which the model includes. Every row holds with it, so the folding
+stage was left as drawn.
+
 Follower gain of 0.82
 ---------------------
 The first budget assumed a source-follower gain near 0.92. On the kit the best size (2/0.5 um at 15 uA)
@@ -256,14 +265,41 @@ The lower operating point left the follower more sensitive to its current, so th
 24 uA, and the shift is 0.80 % at tt (dose bench, extracted core, no mismatch).
 Controller on transistors through the wake
 ------------------------------------------
-The synthesised controller (92 kit cells, 17 flip-flops) behind its header stops ngspice with
-"timestep too small" at 3.35 us, the second counting edge after its reset is released, at every
-option tried (gear and trap, reltol 1e-3, gmin and abstol, a 0.5 ns step, a slow pd edge, no rshunt).
-The same failure was seen on the controller alone with its comparator input held low. The power
-bench therefore takes the power-down current with the controller on transistors (its header off,
-clk running), and the active power from a wake with the co-simulated controller, which draws no
-current. The stopped controller's own leakage (about 15 nA at tt on transistors, from a bench-top run of the
-controller alone) is left out of the active figure, and the case stays in ``signoff/pending``.
+The synthesised controller (now 79 kit cells, 16 flip-flops) stops ngspice with "timestep too small"
+at a clock edge soon after its reset is released. The netlist was checked before the simulator was
+blamed (bench-top, tt):
+
+- On a plain 1.2 V supply, without its header, with clk, rst_n and comp from kit buffers, the
+  controller stops at a clock edge between 0.6 and 3.3 us. The edge at which it stops moves with the
+  options (gear or trap, gmin, no rshunt, a node shunt capacitance, vntol, a 0.1 ns step), and the
+  trouble node is the clock net or the clock buffer's inner node.
+- Every net of scripts/ctrl_spice.py's netlist has exactly one driving cell output, no cell input is
+  left open, and every instance follows the pin order of the kit's .subckt line. Yosys's own
+  write_spice orders the pins as the Liberty file does and leaves out VDD and VSS, so it can't be
+  used on the kit's SPICE as it is. With its pins matched by name, its connectivity equals that of
+  scripts/ctrl_spice.py (compared by a structural hash of every net).
+- Sixteen kit flip-flops toggling on one clock buffer run for 3 us without a stop.
+- With ``abstol=1e-10`` (Newton's current test at 100 pA instead of 1 pA) the controller alone runs
+  3 us on its plain supply. Inside the column, behind its header, the same option and also
+  ``abstol=1e-9``, ``reltol=1e-3`` and a 1 ns step still stop it at 1.05 to 1.35 us, the first clock
+  edges after pd falls, with vref as the trouble node.
+
+The cause lies in Newton's convergence at the kit cells' clock edges under the configuration's
+reltol of 1e-4, not in the netlist. The power bench therefore takes the power-down current with the
+controller on transistors (its header off, clk running), and the active power from a wake with the
+co-simulated controller, which draws no current. The stopped controller's own leakage (about 15 nA
+at tt, bench-top) is left out of the active figure, and the case stays in ``signoff/pending``.
+
+Trim residual on one side
+-------------------------
+The fixed unit on trim_b was meant to make the search round, so that the residual would lie within
+half a step. The model and the controller bench both show that it does not. The unit moves the code
+of zero net imbalance to 16, but a sign search always keeps the largest code that does not
+over-correct, so the residual lies between zero and one whole step (0.51 to 0.67 mV over the
+corners, model bench). Its mean of half a step is most of the model's fixed-pattern noise (0.40 mV
+rms at tt, about 0.26 mV if the search rounded). Rounding would need the decisions taken half a step
+away from the code that is kept, for example a half unit switched off at done, which changes the
+drawn DAC. The offset row holds with one step, so the DAC was left as drawn.
 
 Power-down current at ff_hot
 ----------------------------
@@ -295,9 +331,29 @@ Driving the NAND latch straight from the StrongARM outputs loaded the two sides 
 latch state and gave 7 mV of systematic offset (bench-top). Two inverters on each side now drive the latch, and
 the systematic offset is below 0.1 mV (bench-top, tt, no mismatch).
 
-Open misses
------------
-These are recorded in ``signoff/pending`` with their best figures:
+Strike recovery
+---------------
+The stretch row strike first missed: 621 to 734 ns over the three corners, worst at ff_hot, against
+500 ns (strike bench, extracted core, whole run). A strike pulls about 0.47 pC from vbn. Because the
+vbn diode returns that charge through its gm, the disturbance that vbn passes on has an area of
+about Q/gm whatever the capacitance, and a smaller capacitance gives a taller but shorter dip. The
+OTA's bias nodes and the column line follow vbn, and the output returned to 1 mV only after vbn
+had settled well inside its last millivolt. Five variants were tried on the strike bench at ff_hot
+(bench-top, schematic sink with the extracted core):
 
-- The strike recovery is 621 to 734 ns over the three corners, worst at ff_hot, against 500 ns
-  (strike bench, extracted core, whole run). vbn dips by about 0.2 V and recovers through the 5 pF.
+=========================================================  ===================
+Variant                                                    Recovery at ff_hot
+=========================================================  ===================
+vbn diode twice as wide (16/2 um)                          828 ns
+OTA bias capacitors halved (edited extracted netlist)      735 ns
+vbn capacitance halved (2.5 pF)                            564 ns
+vbn capacitance quartered (1.25 pF)                        492 ns
+no MOS capacitor on vbn                                    not back within the record
+=========================================================  ===================
+
+The wider diode halves the mirror ratio and so the sink current, which makes it worse. The OTA's own
+bias capacitors are not what limits the recovery. The vbn capacitance is now 1.25 pF, two 10/10 um
+MOS capacitors, and the strike bench gives 472 to 491 ns over the three corners (``signoff sim``,
+extracted core). With it the readout noise at ff_hot rose from 556 to 563 uV, the settling stayed
+at 834 to 861 ns (971 ns at the ss_hot_low crossing, 972 ns before), the wake at ss_cold stayed at 9.56 us,
+and the pixel rows did not move (``signoff sim`` on a copy of the project with the new sink).

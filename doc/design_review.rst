@@ -27,8 +27,11 @@ or run that covers it, or says that the part is not built yet.
      - column bench, which hands over inside a row and prints wake_us
    * - The search truncates, and the comparator was budgeted at one sigma
      - medium
-     - A fixed unit on trim_b rounds the search to half a step. The comparator's offset sigma is
-       2.6 mV (20 seeds at tt in a standalone run, not a committed bench) and is divided by the open-loop gain of the integration
+     - A fixed unit on trim_b was meant to round the search to half a step. It only moves the zero
+       of net imbalance to code 16, and the search still keeps the largest code that does not
+       over-correct, so the residual lies within one step (0.5 to 0.7 mV) on one side (model bench,
+       controller bench). The comparator's offset sigma is 2.6 mV (20 seeds at tt in a standalone
+       run, not a committed bench) and is divided by the open-loop gain of the integration
      - trim bench, 20 mismatch samples at three corners
    * - Row edges during cal reach the summing node through Cs
      - medium
@@ -49,15 +52,16 @@ or run that covers it, or says that the part is not built yet.
        a wait that ends at 1.05 us)
    * - Cascode biases with 10 pF miss the bias wait
      - medium
-     - 0.4 pF on each cascode bias, 5 pF on vbn only
+     - 0.4 pF on each cascode bias, MOS capacitance on vbn only (1.25 pF since the strike repair)
      - as above
    * - A controller with no reset but pd, and pd released near a clock edge
      - medium
      - Reset asserted by pd and released by a two-flop synchroniser, unused states return to the wait
-     - column bench. The Icarus reset test is not built yet
+     - column bench, the controller's Icarus reset test from random states and its testbench with
+       pd asserted in every state and released at a clock edge (logic bench)
    * - 10 pF on vbn makes the strike recovery too slow
      - low
-     - 5 pF on vbn
+     - 5 pF on vbn, then 1.25 pF after the strike bench gave 734 ns at ff_hot
      - strike bench at three corners
    * - The noise estimate missed the OTA noise frozen at the end of reset
      - low
@@ -131,9 +135,22 @@ the last column.
      - medium
      - soacol_ota, soacol_sc and soacol_dac are redrawn with wires. Their netlists were compared device
        by device with the earlier ones and are equal apart from names, finger counts (ota) and unit
-       counts (sc, dac)
-     - LVS of the drawn core in soacol_core
+       counts (sc, dac). soacol_pixel, soacol_sink, soacol_comp and soacol_header followed, and their
+       netlists are identical to the earlier ones
+     - LVS of the drawn core in soacol_core, and the benches of the other four cells
    * - Stray logs in the project's root
      - low
      - Removed
      - none needed
+   * - The controller on transistors stops ngspice with 'timestep too small' at a clock edge
+     - medium
+     - The generated netlist has one driver on every net, no open input and the kit's pin order, and
+       equals Yosys's own netlist with its pins matched by name. Alone on a plain supply the
+       controller runs with Newton's current test at 100 pA, but inside the column it still stops
+       at the first clock edges after pd falls. The active power therefore comes from the
+       co-simulated controller, and the case is listed in signoff/pending
+     - power bench, and the design notes' record of the runs
+   * - The trim search was said to round, but it truncates
+     - low
+     - Recorded with its figure (residual within one step on one side). The offset rows hold
+     - model bench (fpn) and trim bench

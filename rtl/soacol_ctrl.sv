@@ -3,8 +3,15 @@
 `timescale 1ns/1ps
 
 module soacol_ctrl (
-  input  logic [2:0] ins,
-  output logic [9:0] outs
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       comp,
+  output logic       cal,
+  output logic       preset,
+  output logic       strobe,
+  output logic [4:0] trim,
+  output logic       done,
+  output logic       run
 );
 
   // Comp level of an over-correcting trial code, which clears the trial bit
@@ -25,21 +32,12 @@ module soacol_ctrl (
     HOLD   = 2'b11
   } state_t;
 
-  logic clk;
-  logic rst_n;
-  logic comp;
-
   state_t     state, state_next;
   logic [4:0] count, count_next;
   logic [2:0] step, step_next;
-  logic [4:0] trim, trim_next;
-  logic       preset, preset_next;
-  logic       strobe, strobe_next;
-
-  // Unpack inputs
-  assign clk   = ins[0];
-  assign rst_n = ins[1];
-  assign comp  = ins[2];
+  logic [4:0] trim_next;
+  logic       preset_next;
+  logic       strobe_next;
 
   // Compute next state
   always_comb begin
@@ -113,12 +111,9 @@ module soacol_ctrl (
     end
   end
 
-  // Pack outputs
-  assign outs[0]   = state[0];
-  assign outs[1]   = preset;
-  assign outs[2]   = strobe;
-  assign outs[7:3] = trim;
-  assign outs[8]   = (state == HOLD);
-  assign outs[9]   = (state != HOLD);
+  // Decode outputs
+  assign cal  = state[0];
+  assign done = (state == HOLD);
+  assign run  = (state != HOLD);
 
 endmodule

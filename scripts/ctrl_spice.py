@@ -12,7 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = "soacol_ctrl"
 SUBCKT = "soacol_ctrl"
 
-INPUT_NAMES = ["clk", "rst_n", "comp"]
+INPUT_PORTS = ["clk", "rst_n", "comp"]
+OUTPUT_PORTS = ["cal", "preset", "strobe", "trim", "done", "run"]
+PORT_WIDTHS = {"trim": 5}
+INPUT_NAMES = INPUT_PORTS
 OUTPUT_NAMES = ["cal", "preset", "strobe", "trim0", "trim1", "trim2", "trim3", "trim4", "done", "run"]
 SUPPLY = {"VDD": "vddc", "VSS": "vss"}
 
@@ -68,19 +71,31 @@ def build(design, kit_ports):
     # Check port widths
     names = {}
     instances = []
-    for port, pins in (("ins", INPUT_NAMES), ("outs", OUTPUT_NAMES)):
-        bits = top["ports"].get(port, {}).get("bits", [])
-        if len(bits) != len(pins):
-            raise NetlistError(f"port {port} has {len(bits)} bits, expected {len(pins)}")
+    port_bits = {}
+    for direction, ports in (("input", INPUT_PORTS), ("output", OUTPUT_PORTS)):
+        bits = []
+        for port in ports:
+            info = top["ports"].get(port)
+            if info is None:
+                raise NetlistError(f"port {port} not found on {TOP}")
+            if info.get("direction") != direction:
+                raise NetlistError(f"port {port} is not an {direction}")
+            width = PORT_WIDTHS.get(port, 1)
+            if len(info["bits"]) != width:
+                raise NetlistError(f"port {port} has {len(info['bits'])} bits, expected {width}")
+            bits += info["bits"]
+        port_bits[direction] = bits
+    input_bits = port_bits["input"]
+    output_bits = port_bits["output"]
 
     # Map port bits to pins
     # An output bit that repeats a pin or carries a constant needs its own driver cell,
     # because two subcircuit pins cannot share a node.
-    for bit, pin in zip(top["ports"]["ins"]["bits"], INPUT_NAMES):
+    for bit, pin in zip(input_bits, INPUT_NAMES):
         if isinstance(bit, str):
             raise NetlistError(f"input {pin} is tied to a constant inside the netlist")
         names[bit] = pin
-    for bit, pin in zip(top["ports"]["outs"]["bits"], OUTPUT_NAMES):
+    for bit, pin in zip(output_bits, OUTPUT_NAMES):
         if isinstance(bit, str):
             if bit not in TIE_CELLS:
                 raise NetlistError(f"output {pin} is undriven ({bit})")
@@ -109,7 +124,7 @@ def build(design, kit_ports):
 
     # Collect drivers and loads
     cells = top.get("cells", {})
-    drivers = {bit: "port" for bit in top["ports"]["ins"]["bits"]}
+    drivers = {bit: "port" for bit in input_bits}
     loads = {}
     for cell_name, cell in cells.items():
         cell_type = cell["type"]
@@ -124,7 +139,7 @@ def build(design, kit_ports):
                     drivers[bit] = cell_name
                 else:
                     loads[bit] = loads.get(bit, 0) + 1
-    for bit in top["ports"]["outs"]["bits"]:
+    for bit in output_bits:
         if not isinstance(bit, str):
             loads[bit] = loads.get(bit, 0) + 1
 

@@ -139,10 +139,27 @@ Run each block's shortest bench at the crossings of the ranges that the three co
 
     make crossings
 
+Record the model's full transfer and its trim over 1,000 columns (outside CI, a model bench run at
+tt each). The records go to `doc/model_transfer.csv` and `doc/model_trim.csv`, failures too:
+
+    make model-transfer
+    make model-trim
+
+Place, route and time the controller with the stock OpenROAD flow (the flow bench runs the same
+script in CI):
+
+    make flow
+
+Simulate afresh and draw the datasheet's plots into `doc/` (outside CI, about 20 minutes):
+
+    make datasheet-plots
+
 The project needs the sign-off command `signoff` (on PATH on this machine), with xschem, ngspice,
-Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python module and the IHP SG13G2 PDK under
-`PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Until the items in
-`signoff/pending` are closed the run ends with `SIGNOFF OPEN`.
+Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python module, OpenROAD with the stock
+OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 PDK under `PDK_ROOT`. The unit tests
+need pytest and numpy, and the datasheet's plots matplotlib. Only a run whose last line is
+`SIGNOFF PASS` is signed off. Until the items in `signoff/pending` are closed the run ends with
+`SIGNOFF OPEN`.
 
 ## Layout of the project
 
@@ -151,11 +168,12 @@ Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python module and the IHP
 | cells | leaf cells, xschem schematics and symbols |
 | layout | Magic Tcl scripts of the drawn core cells |
 | spice | soacol_amp, soacol_column and the controller's co-simulation view |
-| rtl | the controller |
-| benches | ngspice testbenches and the trim, dose, drift and power command benches |
-| soacol | measurement code used by the benches' post steps |
-| scripts | controller synthesis and netlist writer, layout rule check, layout pictures, crossings |
+| rtl | the controller, and its one-vector wrapper for co-simulation |
+| benches | ngspice testbenches, the trim, dose, drift, power and model command benches, and the controller's Icarus testbenches (benches/logic) |
+| soacol | measurement code used by the benches' post steps, and the column model |
+| scripts | controller synthesis and netlist writer, layout rule check, layout pictures, crossings, model records, datasheet plots |
+| flow | the controller's OpenROAD flow settings, constraints and script |
 | signoff | the configurations, the locked limits and the pending list |
 | crossings | the configuration of the crossing runs |
 | tests | unit tests, and the planted faults under tests/faults |
-| doc | design notes, design review, crossings record and layout pictures |
+| doc | datasheet with its plots, design notes, design review, crossings and model records, layout pictures |
