@@ -284,11 +284,22 @@ blamed (bench-top, tt):
   ``abstol=1e-9``, ``reltol=1e-3`` and a 1 ns step still stop it at 1.05 to 1.35 us, the first clock
   edges after pd falls, with vref as the trouble node.
 
-The cause lies in Newton's convergence at the kit cells' clock edges under the configuration's
-reltol of 1e-4, not in the netlist. The power bench therefore takes the power-down current with the
-controller on transistors (its header off, clk running), and the active power from a wake with the
-co-simulated controller, which draws no current. The stopped controller's own leakage (about 15 nA
-at tt, bench-top) is left out of the active figure, and the case stays in ``signoff/pending``.
+With ``set ngdebug`` ngspice reports the failing node as NaN: vref in the column, the clock
+buffer's inner node on the plain supply. Both are only the first node that ngspice checks and that
+no source holds. The NaN first appears while a bench edge crosses a kit cell's input threshold (clk
+at 0.51 V into the always-on AND gate, or phi1 at 0.39 V into the release flop), comes back at
+every shorter retry, and moves with the step sequence. No controller output glitches by more than
+0.2 mV or sits between the rails at that moment, and the same connections pass when an idle
+co-simulated controller changes the step sequence. The netlist is therefore not the cause.
+
+ngspice's charge floor in its step-error test, chgtol, is 10 fC by default, more than a kit cell's
+inner node holds, so one step can span a cell's switching edge. With ``chgtol=1e-16`` (and
+``abstol=1e-10``) the power bench's active deck with the controller on transistors runs the whole
+16.6 us at tt: ready at 8.5215 us and 63.38 uA, so 76.05 uW, against 63.38 uA with the co-simulated
+controller (bench-top, tt). chgtol of 1e-15 still stopped at the hand-over. The run takes about
+30 minutes at one corner and has not been run at ss_cold and ff_hot, so the power bench still takes
+the active power from the co-simulated controller, and the case stays in ``signoff/pending``. The
+power-down figure already has the controller on transistors (its header off, clk running).
 
 Trim residual on one side
 -------------------------

@@ -1,0 +1,526 @@
+Soacol pixel column
+===================
+
+Soacol is one column of a 3T image sensor for the inspection cameras of nuclear plants. It is built
+on IHP SG13G2 with 1.2 V sg13_lv devices only. A pixel drives the column line through its source
+follower, a long-channel sink biases the line, and a double-sampling switched-capacitor amplifier
+takes the difference of the signal and reset levels and drives the next stage's 1 pF. At every wake
+a controller trims the amplifier's offset with a 5-bit PMOS current DAC against a StrongARM
+comparator, so the offset drift that total dose causes is removed in the field.
+
+The pixel and the bias path are hardened by design. Only thin-oxide devices are used, every channel
+in the pixel and the bias mirrors is at least 0.5 um long, and no NMOS diffusion touches the
+integrating node: the pixel resets through a PMOS onto a rail about 130 mV below vdd. The trim DAC is
+PMOS, so it does not leak under dose.
+
+Function
+--------
+
+::
+
+    vdd  rst_n  sel                                  phi1 phi2
+     |     |     |                                      |    |
+   +-v-----v-----v-+   col    +-------------------------v----v--------+   out
+   | soacol_pixel  |---+----->| soacol_sc: Cs 1.1 pF, Cf 0.5 pF       |----+----> 1 pF
+   | PMOS reset    |   |      |   +-----------------------+           |    |
+   | NMOS SF, sel  |   |      |   | soacol_ota            |<-fold_a/b-+    |
+   +---------------+   |      |   | folded cascode        |  soacol_dac    |
+     pix (PD)          |      +---+-----------------------+-----------+    |
+                       |                 ^ vbn            ^ trim[4:0]       |
+                 +-----v------+          |                |                 |
+    iref ------->| soacol_sink |--vbn----+     +----------+--+  comp  +-----v-------+
+    pd   ------->| bias, sink  |               | soacol_ctrl |<-------| soacol_comp |<- vref
+                 +-------------+               | vddc domain |-strobe->  StrongARM |
+                       soacol_header --vddc--> +-------------+        +-------------+
+
+During phi1 the amplifier's reset switch is closed and Cs samples the signal level of the selected
+pixel. The pixel is then reset, and during phi2 the charge that the step from the signal to the
+reset level puts on Cs moves onto Cf. The output falls from vref by the column gain times the
+pixel's swing. The column gain is the follower's gain (about 0.83) times the charge gain Cs/Cf (2.2,
+less the loss to the OTA's finite gain), about 1.77.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - soacol_pixel
+     - PMOS reset (0.15/1 um) onto vrst, NMOS follower (2/0.5 um), NMOS select (24/0.5 um, 4 fingers)
+   * - soacol_sink
+     - iref switch and diode, 24 uA sink (38.4/2 um), power-down cut device, MOS capacitance on vbn,
+       the vrst rail (rppd resistor and MIM capacitor)
+   * - soacol_ota
+     - single-ended folded cascode, NMOS input pair, trim inputs at the folding nodes
+   * - soacol_sc
+     - Cs and Cf as 11 and 5 MIM units, reset, calibration, preset and line switches
+   * - soacol_dac
+     - 5-bit binary PMOS current DAC, each bit steered to one folding node, one fixed unit
+   * - soacol_comp
+     - StrongARM comparator with a set-reset latch
+   * - soacol_header
+     - stacked PMOS header from vdd to the controller's supply vddc
+   * - soacol_ctrl
+     - wake sequencer and successive-approximation search over the trim code, 16 flip-flops
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - supply and ground
+   * - iref
+     - input
+     - 5 uA into the pin
+     - bias current from a source on vdd. No current enters in power-down
+   * - vref
+     - input
+     - 0.75 V
+     - amplifier reset level and comparator threshold
+   * - pd
+     - input
+     - CMOS, vdd
+     - power-down, active high. It must be high while vdd ramps
+   * - clk
+     - input
+     - CMOS, 10 MHz
+     - controller clock. It may keep running in power-down
+   * - rst_n, sel
+     - input
+     - CMOS, edges of 2 ns or slower
+     - pixel reset (active low) and row select
+   * - phi1, phi2
+     - input
+     - CMOS
+     - amplifier reset with the signal sample, then amplify
+   * - pix
+     - inout
+     - vrst (about vdd - 0.13 V) after reset, down to 0.25 V below it
+     - integrating node, where the photodiode is attached
+   * - col
+     - inout
+     - pix less about 0.55 V
+     - column line, where the other 255 rows attach
+   * - out
+     - output
+     - 0.38 to 0.75 V
+     - column output into the next stage's 1 pF
+   * - ready
+     - output
+     - CMOS, vdd
+     - high from the first rising phi1 after the trim, when the column is released
+
+Operating conditions
+--------------------
+The column is specified from 1.08 to 1.32 V and from -40 to 105 C. Every figure in CI is taken at
+three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ff_hot
+     - fast
+     - 1.32 V
+     - 105 C
+     - bcs
+
+Each block's shortest bench was also run at six crossings of these ranges: ss and ff at 105 C and
+1.08 V, ss and ff at -40 C and 1.32 V, ff devices with wcs passives at 105 C and 1.32 V, and ss
+devices with bcs passives at -40 C and 1.08 V (``make crossings``, record in doc/crossings.csv). The
+column works at all six. The crossing of ss, -40 C and 1.32 V is kept as a row of its own
+(wake_cold_high).
+
+Row timing
+----------
+A row takes 4 us. sel may stay high through the whole row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Time in the row
+     - What happens
+   * - phi1 high
+     - 0 to 1.0 us
+     - the amplifier is reset to vref and Cs samples the signal level
+   * - rst_n low
+     - 1.7 to 2.2 us
+     - the pixel is reset to vrst
+   * - phi2 high
+     - 1.1 to 3.6 us
+     - out falls from vref by the column gain times the pixel's swing
+   * - sample of out
+     - before phi2 falls
+     - the next stage samples out. The amplifier settles to 0.1 % within 1 us of the reset edge
+
+The column line's level follows the pixel through the follower, so out must be sampled by the next
+stage only after the settling time has passed since the end of rst_n.
+
+Power-down and wake
+-------------------
+While pd is high the header is off, the controller's supply vddc floats low, one NMOS clamp holds
+each control line low, the clock gate blocks clk, and every bias branch is cut. The supply current
+is then below 1 uA at every corner, with clk running.
+
+When pd falls, the header powers vddc. A two-flop synchroniser on vdd releases the controller's
+reset two clocks later. The controller waits 9 clocks for the bias nodes, then runs five search
+steps of 5 clocks each. In every step out is preset to vref for 2 clocks, integrates the residual
+offset open loop for 2 clocks, and the comparator is strobed in the 5th. After the last step the
+controller raises done and stops its own clock. The column is handed back to phi1 and phi2 at the
+next rising phi1, and ready rises with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Clocks
+     - Time after pd falls
+   * - reset synchroniser
+     - 2
+     - 0.15 us
+   * - bias wait, preset high
+     - 9
+     - 1.05 us
+   * - search, 5 steps (2 preset, 2 integrate, 1 strobe)
+     - 25
+     - 3.55 us (done)
+   * - first rising phi1 after done
+     - up to one row
+     - up to 7.55 us (ready)
+   * - first row settled
+     -
+     - within 10 us
+
+.. image:: plot_wake.png
+   :alt: wake waveform with the trim code
+
+The plot shows the column bench at tt. pd falls at 1 us, cal is high during the search, and the
+code settles bit by bit from the top. The rows run freely during the wake, and phi1 rises 30 ns
+before done, the worst phase, so the column waits one whole row for its hand-over.
+
+Production trim procedure
+-------------------------
+The column trims itself at every wake, so there is no trim to program. You must follow these rules:
+
+1. Hold pd high while vdd ramps, and for at least one clock after vdd is within its range.
+2. Release pd with clk running. Keep iref and vref at their levels from the falling pd on.
+3. Wait for ready before you use the column's output. The first row after ready is valid.
+4. Cycle pd (high for at least 2 clocks, then low) to trim again. Do this at every power-up, and
+   whenever the die temperature has moved by more than 60 C since the last wake, because a code
+   found at one temperature holds the offset within 2 mV over a change of at least 60 C. Under dose
+   the offset drift is removed at the next wake, so a camera that cycles pd between inspections
+   needs nothing more.
+
+The code is held in the controller and is not brought out of the column. In simulation you read it
+on the nets trim0 to trim4 of soacol_column after ready (the column bench saves them). A code of 0
+or 31 means that the offset was out of the DAC's range.
+
+To check the result, read a dark row right after ready. With the pixel reset and not exposed, out
+at the end of phi1 minus vref is the input-referred offset times one (the amplifier is in its
+reset configuration), and it must be within 2 mV. The trim bench reads the offset the same way, and
+also late in phi2 with the pixel held, which adds the reset switch's injection.
+
+The search keeps the largest code that does not over-correct, so the residual lies between zero and
+one step of the DAC (0.51 to 0.67 mV over the corners), always on one side.
+
+Results
+-------
+Every figure names the run that made it and says whether it comes from the model, the schematic
+or the extracted layout. "Extracted core" means that soacol_ota, soacol_sc and soacol_dac are
+simulated from their extracted layout and the other cells from their schematics. The figures are
+from the whole run of ``make test`` on commit 429b879 that the README names. Both
+configurations ended with ``SIGNOFF PASS``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 14 10 24
+
+   * - Figure
+     - Limit
+     - Worst
+     - Corner
+     - Run and source
+   * - Column gain, typical
+     - 1.65 to 2.0 V/V
+     - 1.773
+     - tt
+     - column bench, extracted core
+   * - Column gain, every corner
+     - 1.55 to 2.05 V/V
+     - 1.766 to 1.773
+     - all
+     - column bench, extracted core
+   * - Power-down to the first settled row, worst row phase
+     - 10 us
+     - 9.61 us
+     - ff_hot
+     - column bench, extracted core
+   * - Power-down to the first settled row at ss, -40 C, 1.32 V
+     - 10 us
+     - 9.58 us
+     - ss_cold, 1.32 V
+     - column bench, extracted core
+   * - Phase margin, amplify phase
+     - 60 deg
+     - 89.5 deg
+     - ff_hot
+     - loop bench, extracted core
+   * - Readout noise (.noise estimate plus sampled kT/C), photodiode reset noise excluded
+     - 600 uV
+     - 563 uV
+     - ff_hot
+     - noise bench, extracted core
+   * - Linear range, INL within 1 %
+     - 200 mV
+     - 255 mV
+     - ss_cold
+     - inl bench, extracted core
+   * - INL over 200 mV
+     - 1 %
+     - 0.044 %
+     - ss_cold
+     - inl bench, extracted core
+   * - Input-referred offset after trim, 20 samples
+     - 2 mV
+     - 1.53 mV
+     - ss_cold
+     - trim bench, extracted core
+   * - Input-referred offset before trim, 20 samples (reported)
+     -
+     - 3.21 mV
+     - all
+     - trim bench, extracted core
+   * - Settling to 0.1 % into 1 pF
+     - 1000 ns
+     - 861 ns
+     - ff_hot
+     - settle bench, extracted core
+   * - Settling of the core alone into 1 pF
+     - 1000 ns
+     - 603 ns
+     - ss_cold
+     - settle bench of soacol_core, extracted
+   * - Active power
+     - 100 uW
+     - 76.1 uW
+     - tt
+     - power bench, extracted core, co-simulated controller
+   * - Power-down supply current, clk running
+     - 1 uA
+     - 0.606 uA
+     - ff_hot
+     - power bench, extracted core, controller on transistors
+   * - Offset after recalibration under the dose set, 20 samples
+     - 2 mV
+     - 1.19 mV
+     - ss_cold
+     - dose bench, extracted core
+   * - Gain shift under the dose set
+     - 1 %
+     - 0.896 %
+     - ss_cold
+     - dose bench, extracted core
+   * - Offset with the code found at the other temperature limit, 20 samples
+     - 2 mV
+     - 1.56 mV
+     - tt
+     - drift bench, extracted core
+   * - Temperature change that a code found at 27 C tolerates, 20 samples
+     - 60 C
+     - 67 C (the whole range)
+     - tt
+     - drift bench, extracted core
+   * - Strike recovery to 1 mV (stretch)
+     - 500 ns
+     - 491 ns
+     - ff_hot
+     - strike bench, extracted core
+   * - Pixel below the reset device's well after reset
+     - 0 mV
+     - 65.7 mV
+     - ss_cold
+     - pixel bench, schematic
+   * - Dark pixel drift over 10 us
+     - 5 mV
+     - 3.60 mV
+     - ff_hot
+     - pixel bench, schematic
+   * - Model against transistors, column gain
+     - 2 %
+     - 0.67 %
+     - ff_hot
+     - model bench, model and extracted core
+   * - Fixed-pattern noise after trim, 256 model columns (stretch)
+     - 0.5 mV
+     - 0.415 mV
+     - ff_hot
+     - model bench, model
+   * - Controller testbench, failed checks
+     - 0
+     - 0
+     -
+     - logic bench, Icarus
+   * - Controller outputs unknown after reset
+     - 0
+     - 0
+     -
+     - logic bench, Icarus
+   * - Controller setup and hold slack, slow and fast, 5 % derate
+     - 0 ns
+     - 78.3 ns, 0.120 ns
+     -
+     - flow bench, routed
+   * - Controller routing violations
+     - 0
+     - 0
+     -
+     - flow bench, routed
+
+.. image:: plot_transfer.png
+   :alt: transfer and INL
+
+.. image:: plot_settling.png
+   :alt: settling step
+
+The column model
+----------------
+soacol/model.py holds the column's transfer, errors and noise in closed form: the follower's gain
+with its body effect, the charge gain Cs/Cf with the OTA's finite gain, the sampled kT/C of Cs and
+Cf, the photodiode's reset noise, the OTA's offset from the kit's mismatch coefficients, the DAC's
+step and the search's residual, and the dose set's shifts with the leakage of 255 rows. The model
+bench takes every parameter from simulations of the blocks at the same corner, and compares the
+model's column gain with one transistor run of a dark and a lit row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Column gain, model
+     - 1.787
+     - 1.784
+     - 1.785
+   * - Column gain, transistors (dark and lit row)
+     - 1.781
+     - 1.786
+     - 1.773
+   * - Difference
+     - 0.31 %
+     - 0.14 %
+     - 0.67 %
+   * - Follower gain
+     - 0.830
+     - 0.829
+     - 0.830
+   * - OTA open-loop gain
+     - 170
+     - 166
+     - 166
+   * - Offset sigma before trim
+     - 1.53 mV
+     - 1.48 mV
+     - 1.55 mV
+   * - DAC step, input-referred
+     - 0.635 mV
+     - 0.513 mV
+     - 0.674 mV
+   * - Fixed-pattern noise after trim, 256 columns
+     - 0.404 mV
+     - 0.346 mV
+     - 0.415 mV
+   * - Sampled kT/C of Cs and Cf at the output
+     - 162 uV
+     - 136 uV
+     - 191 uV
+   * - Photodiode reset noise at the output (not in the noise row)
+     - 631 uV
+     - 548 uV
+     - 717 uV
+   * - Gain shift under the dose set
+     - 0.52 %
+     - 0.64 %
+     - 0.47 %
+
+.. image:: plot_offset.png
+   :alt: offset before and after trim over mismatch samples
+
+The model's offset sigma and the trim bench's raw offsets are compared in the plot. The raw
+offsets of the 20 samples lie within the model's 3 sigma. Records too long for CI come from the
+model (``make model-transfer`` and ``make model-trim``): doc/model_transfer.csv holds the transfer
+from dark to the end of the linear range, and doc/model_trim.csv the trim of 1,000 model columns.
+
+Both records were made at tt. The transfer is linear within 1 % over 330 mV of pixel swing, and
+its INL over 200 mV is 0.047 %. Over 1,000 model columns the residual after trim is 0.413 mV rms
+with a mean of -0.32 mV, and the worst column is at -1.06 mV. The search used codes 7 to 25 and
+never reached an end of the range.
+
+Dose and strike
+---------------
+The dose set moves the thresholds of the pixel and OTA input devices by -30 mV with 30 nA of
+drain-source leakage each, of the mirror devices by -4 mV with 30 nA, and of every PMOS by +5 mV.
+The offset that these shifts leave is removed by the next wake. The leakage of the 255 unselected
+rows takes 7.65 uA from the follower's current, which moves the column gain.
+The trim removes the offset under the dose set to within 1.19 mV (dose bench, 20 samples, ss_cold),
+and the gain moves by 0.896 % at most (ss_cold), against 1 %. The model gives a shift of 0.47 to
+0.64 % from the follower's current alone.
+
+A 2 mA double-exponential strike (10 ps and 200 ps) on the bias node vbn during the amplify phase
+pulls vbn briefly below ground (to -0.17 V at ff_hot). The output returns to within 1 mV of its
+level 472 to 491 ns after the strike over the three corners (strike bench, extracted core). vbn
+carries 1.25 pF, which the vbn diode recovers quickly enough for this.
+
+Known limits
+------------
+- The active power is taken with the co-simulated controller. The controller on transistors stops
+  ngspice ('timestep too small') at a clock edge soon after pd falls when it drives the column,
+  although its netlist checks clean and it runs alone. Its leakage once stopped is about 15 nA at tt
+  and is left out of the active figure.
+- The trim residual lies on one side, between zero and one DAC step (0.51 to 0.67 mV), because the
+  search keeps the largest code that does not over-correct.
+- The OTA's open-loop gain in the column is 44 to 45 dB, because its folding sources run in triode
+  at the code of zero imbalance. The column gain includes the loss (2.2 to 2.15 in charge gain).
+- The photodiode's reset noise (548 to 717 uV at the output, model) comes on top of the readout
+  noise row. Correlated double sampling of the same reset would remove it, which a 3T pixel read
+  signal first cannot do.
+- The strike recovery meets its stretch row by 9 ns at ff_hot.
+- The model's offset sigma leaves out the DAC's units, and the comparator's sigma holds only its
+  input pair.
+
+Drawn core
+----------
+
+.. image:: plot_core.png
+   :alt: drawn amplifier core
+
+soacol_ota, soacol_sc and soacol_dac are drawn in Magic from the kit's device generators. Their own
+configuration holds them to zero DRC errors, an LVS match and the settling row on the extracted
+cells.
+
+Plots
+-----
+Every plot is made by scripts/datasheet_plots.py (``make datasheet-plots``) from fresh simulations,
+and names its run at its foot.

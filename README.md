@@ -70,41 +70,54 @@ more than 60 C since the last wake.
 
 ## Results
 
-Every figure below is from the last whole run of `make test` on a clean clone, which runs
-`signoff run` on both configurations at tt, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V,
-105 C). The amplifier core (soacol_ota, soacol_sc, soacol_dac) is simulated from its extracted
-layout in every bench, and the pixel, sink, comparator, header and the always-on kit cells from
-their schematics, so each figure is marked extracted core. A row marked pending is listed in
-`signoff/pending` with its reason. Rows below the line are the project's own.
+Every figure below is from the whole run of `make test` on commit 429b879 (the commits after it
+change only documents and plots), which runs `signoff run` on both configurations at tt, ss_cold
+(ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). Both configurations ended with `SIGNOFF PASS`.
+The amplifier core (soacol_ota, soacol_sc, soacol_dac) is simulated from its extracted layout in
+every bench, and the pixel, sink, comparator, header and the always-on kit cells from their
+schematics, so each figure is marked extracted core. The model figures come from soacol/model.py
+with parameters from block simulations at the same corner. Rows below the line are the project's
+own.
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 | --- | --- | --- | --- | --- | --- |
 | Column gain, typical | 1.65 to 2.0 V/V | 1.773 | tt | column bench, extracted core | met |
 | Column gain, every corner | 1.55 to 2.05 V/V | 1.766 to 1.773 | all | column bench, extracted core | met |
 | Wake, power-down to the first settled row at the worst row phase | 10 us | 9.61 us | ff_hot | column bench, extracted core | met |
-| Phase margin, amplify phase | 60 deg | 89.6 deg | ff_hot | loop bench, extracted core | met |
-| Readout noise, .noise estimate plus kT/C | 600 uV | 556 uV | ff_hot | noise bench, extracted core | met |
+| Phase margin, amplify phase | 60 deg | 89.5 deg | ff_hot | loop bench, extracted core | met |
+| Readout noise, .noise estimate plus kT/C | 600 uV | 563 uV | ff_hot | noise bench, extracted core | met |
 | Linear range (INL within 1 %) | 200 mV | 255 mV | ss_cold | inl bench, extracted core | met |
 | INL over 200 mV | 1 % | 0.044 % | ss_cold | inl bench, extracted core | met |
 | Offset after trim, 20 samples | 2 mV | 1.53 mV | ss_cold | trim bench, extracted core | met |
 | Offset before trim, 20 samples (reported) | none | 3.21 mV | | trim bench, extracted core | reported |
-| Settling to 0.1 % into 1 pF | 1000 ns | 863 ns | ff_hot | settle bench, extracted core | met |
+| Settling to 0.1 % into 1 pF | 1000 ns | 861 ns | ff_hot | settle bench, extracted core | met |
 | Active power | 100 uW | 76.1 uW | tt | power bench, extracted core | met |
-| Power-down current | 1 uA | 0.605 uA | ff_hot | power bench, extracted core | met |
-| Offset after recalibration under dose, 20 samples | 2 mV | 1.44 mV | tt | dose bench, extracted core | met |
-| Gain shift under dose | 1 % | 0.897 % | ss_cold | dose bench, extracted core | met |
+| Power-down current | 1 uA | 0.606 uA | ff_hot | power bench, extracted core | met |
+| Offset after recalibration under dose, 20 samples | 2 mV | 1.19 mV | ss_cold | dose bench, extracted core | met |
+| Gain shift under dose | 1 % | 0.896 % | ss_cold | dose bench, extracted core | met |
+| Model against transistors, column gain | 2 % | 0.67 % | ff_hot | model bench, model and extracted core | met |
+| Fixed-pattern noise after trim, 256 model columns (stretch) | 0.5 mV | 0.415 mV | ff_hot | model bench, model | met |
+| Strike recovery (stretch) | 500 ns | 491 ns | ff_hot | strike bench, extracted core | met |
+| Controller testbench, failed checks | 0 | 0 | | logic bench, Icarus | met |
+| Controller outputs unknown after reset | 0 | 0 | | logic bench, Icarus | met |
+| Controller setup slack, slow and fast, 5 % derate | 0 ns | 78.3 ns | | flow bench, routed | met |
+| Controller hold slack, slow and fast, 5 % derate | 0 ns | 0.120 ns | | flow bench, routed | met |
+| Controller routing violations | 0 | 0 | | flow bench, routed | met |
 | Settling of the amplifier core alone into 1 pF | 1000 ns | 603 ns | ss_cold | settle bench of soacol_core, extracted | met |
-| Strike recovery (stretch) | 500 ns | 734 ns | ff_hot | strike bench, extracted core | missed, pending |
-| Model against transistors, fixed-pattern noise | 2 %, 0.5 mV | not built | | | pending |
-| Controller bench, reset test and flow | | not built | | | pending |
 | Offset with the code trimmed at the other temperature limit, 20 samples | 2 mV | 1.56 mV | tt | drift bench, extracted core | met |
 | Temperature change that a code found at 27 C tolerates, 20 samples | 60 C | 67 C (the whole range) | tt | drift bench, extracted core | met |
 | Wake at ss, -40 C and 1.32 V | 10 us | 9.58 us | ss_cold at 1.32 V | column bench, extracted core | met |
 | Pixel below the well after reset | 0 mV | 65.7 mV | ss_cold | pixel bench, schematic | met |
 | Dark pixel drift over 10 us | 5 mV | 3.60 mV | ff_hot | pixel bench, schematic | met |
 
+The four planted faults (comparator inputs swapped, pixel follower drawn 5 um long, comparator sense
+inverted in the controller, a substrate tie of soacol_sc cut short in its layout) were each caught in that
+run by the row they aim at (wake, model_gain, logic_bench and DRC).
+
 The active power is taken with the co-simulated controller, which draws no current once it has
-stopped (see the design notes). The wake figure is timed from the falling pd to the first released
+stopped, because the controller on transistors stops ngspice inside the column (see the design
+notes and `signoff/pending`). The datasheet, `doc/datasheet.rst`, gives the ports, the timing, the
+production trim procedure and the known limits, with plots. The wake figure is timed from the falling pd to the first released
 row whose output follows its pixel within 0.37 mV (0.1 % of the 370 mV span), and it is given only
 when the offset read after the wake is within 2 mV. The column bench unbalances the amplifier by
 0.35 uA drawn from out for that purpose. In the last run a code found at 27 C held within 2 mV from
