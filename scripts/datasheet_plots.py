@@ -119,7 +119,7 @@ def plot_settling(folder):
     bottom.axhline(-1e3 * band, color="0.6", lw=0.8, ls="--")
     bottom.set_ylim(-5e3 * band, 5e3 * band)
     bottom.axvline(1e9 * settle, color="C3", lw=0.8)
-    bottom.set_xlabel("time after the amplify edge (ns)")
+    bottom.set_xlabel("time after the pixel reset edge (ns)")
     bottom.set_ylabel("error against the pixel (mV)")
     footer(figure, "signoff sim settle at tt, schematic cells with the extracted core")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
