@@ -71,7 +71,7 @@ more than 60 C since the last wake.
 ## Results
 
 Every figure below is from the whole run of `make test` on commit 429b879, and a clean clone of
-abeed7f gave the same figures through `.ci/run` (the commits after 429b879 change only documents,
+abeed7f gave the same figures through `.ci/run` (the commits after 429b879 change only documents, the pending list,
 plots and the plot script). The run executes `signoff run` on both configurations at tt, ss_cold
 (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). Both configurations ended with `SIGNOFF PASS`.
 The amplifier core (soacol_ota, soacol_sc, soacol_dac) is simulated from its extracted layout in
