@@ -99,22 +99,17 @@ def plot_settling(folder):
     sample, step_at, end = 1.19e-6, 1.4e-6, 3.79e-6
 
     # Follow the pixel's drift with the row's gain, as the settling bench's post does
-    def at(signal, moment):
-        return float(np.interp(moment, time, signal))
-    gain = (at(out, sample) - at(out, end)) / (at(pix, end) - at(pix, sample))
-    step = abs(at(out, end) - at(out, step_at))
+    step = abs(float(np.interp(end, time, out)) - float(np.interp(step_at, time, out)))
     band = 1e-3 * step
     settle = post.tracking_time(time, out, pix, sample, step_at, end, band)
+    _, late, error, _ = post.tracking_error(time, out, pix, sample, step_at, end)
     window = (time > step_at - 0.2e-6) & (time < end)
-    tracked = out + gain * pix
-    error = tracked - float(np.mean(tracked[(time >= end - 0.02 * (end - step_at)) & (time <= end)]))
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     top.plot(1e9 * (time[window] - step_at), out[window])
     top.set_ylabel("out (V)")
     top.set_title(f"Full-range step into 1 pF at tt: within 0.1 % after {1e9 * settle:.0f} ns")
-    after = (time >= step_at) & (time < end)
-    bottom.plot(1e9 * (time[after] - step_at), 1e3 * error[after])
+    bottom.plot(1e9 * (late - step_at), 1e3 * error)
     bottom.axhline(1e3 * band, color="0.6", lw=0.8, ls="--")
     bottom.axhline(-1e3 * band, color="0.6", lw=0.8, ls="--")
     bottom.set_ylim(-5e3 * band, 5e3 * band)

@@ -148,11 +148,12 @@ def run_wake(args):
     return figures
 
 
-def tracking_time(time, out, pix, sample, edge, end, band):
-    """Time after the edge from which out follows its pixel within band.
+def tracking_error(time, out, pix, sample, edge, end):
+    """Row gain, and the times from the edge to the end with out's error against its pixel.
 
     The pixel keeps drifting after its reset, and out follows it with the row's gain, so the error
-    is taken against the final output moved by that drift.
+    is taken against the final output moved by that drift. The final level is the mean over the
+    last 2 % of the window.
     """
     def at(signal, moment):
         return float(np.interp(moment, time, signal))
@@ -161,10 +162,15 @@ def tracking_time(time, out, pix, sample, edge, end, band):
     window = (time >= edge) & (time <= end)
     late = time[window]
     tracked = out[window] + gain * pix[window]
-
-    # Take the final level from the last 2 % of the window, which must lie inside the band
     tail = late >= end - 0.02 * (end - edge)
-    error = tracked - tracked[tail].mean()
+    return gain, late, tracked - tracked[tail].mean(), tail
+
+
+def tracking_time(time, out, pix, sample, edge, end, band):
+    """Time after the edge from which out follows its pixel within band."""
+    gain, late, error, tail = tracking_error(time, out, pix, sample, edge, end)
+
+    # Check that the final level lies inside the band
     outside = np.nonzero(np.abs(error) > band)[0]
     if not outside.size:
         return 0.0
