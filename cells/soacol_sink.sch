@@ -8,7 +8,6 @@ T {Soacol column sink and bias} -240 -560 0 0 0.5 0.5 {}
 C {iopin.sym} -240 -460 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 460 -380 0 1 {name=p2 lab=iref}
 C {iopin.sym} 1140 -200 0 0 {name=p3 lab=vbn}
-C {iopin.sym} 1920 -180 0 0 {name=p4 lab=vrst}
 C {ipin.sym} 180 -240 0 0 {name=p5 lab=pd}
 C {ipin.sym} 120 100 0 1 {name=p6 lab=pd_n}
 C {iopin.sym} -240 -380 0 1 {name=p7 lab=col}
@@ -76,35 +75,12 @@ N 1360 90 1360 120 {}
 N 1320 120 1360 120 {}
 N 1360 120 1360 320 {}
 N 1320 150 1320 320 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 120 0 0 {name=Mrail l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1600 120 0 1 {name=l_Mrail_B sig_type=std_logic lab=vss}
-T {1.25 uA through the rail resistor
-sets the reset level
-150 mV below vdd} 1660 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 1600 -300 0 0 {name=Rrail w=0.5e-6 l=233e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-T {120 kOhm of rppd, whose small temperature
-coefficient keeps the drop near 150 mV
-from -40 to 105 C. The kicks at the reset
-and select edges stay below the well} 1340 -420 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1800 -300 2 0 {name=Crail model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {1 pF MIM holds vrst while a bright
-pixel resets. A MOS capacitor with
-1.2 V across it leaks 1.2 uA at ff_hot} 1840 -320 0 0 0.2 0.2 {layer=8}
-N 1560 120 1560 -100 {}
-N 1600 150 1600 320 {}
-N 1600 -330 1600 -460 {}
-N 1800 -330 1800 -460 {}
-N 1600 -270 1600 -180 {}
-N 1600 -180 1600 90 {}
-N 1800 -270 1800 -180 {}
 N 1600 -180 1800 -180 {}
-N 1800 -180 1920 -180 {}
 N 20 -100 360 -100 {}
 N 360 -100 640 -100 {}
 N 640 -100 1000 -100 {}
 N 1000 -100 1080 -100 {}
 N 1080 -100 1280 -100 {}
-N 1280 -100 1560 -100 {}
 N 1080 -100 1080 -200 {}
 N 1080 -200 1140 -200 {}
 N -240 -460 1600 -460 {}
@@ -117,3 +93,63 @@ N 1040 320 1080 320 {}
 N 1080 320 1320 320 {}
 N 1320 320 1360 320 {}
 N 1360 320 1600 320 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -400 0 0 {name=Mtop l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 -400 0 0 {name=l_Mtop_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1600 -400 0 1 {name=l_Mtop_B sig_type=std_logic lab=vdd}
+T {opens the divider in power-down.
+About 0.5 kOhm on, 2.7 % of the top arm} 1620 -440 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1600 -300 0 0 {name=Rtop w=0.5e-6 l=7.35e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+T {20 kOhm over 140 kOhm sets vrst at 7/8 of vdd,
+150 mV below vdd at 1.2 V. Both arms are rhigh,
+so the ratio holds over temperature and process,
+and the rail carries no copy of the reference's noise.
+7.5 uA gives a 0.09 us time constant with 5 pF,
+so the dip of a pixel reset from a low level
+has recovered to 0.1 mV by the end of rst_n} 1620 -320 0 0 0.2 0.2 {layer=8}
+C {lab_wire.sym} 1600 -360 0 0 {name=l_top sig_type=std_logic lab=top}
+C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=Rbottom w=0.5e-6 l=51.45e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 60 0 0 {name=Mpark l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 60 0 0 {name=l_Mpark_G sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1800 60 0 1 {name=l_Mpark_B sig_type=std_logic lab=vss}
+T {parks vrst at vss in power-down, so a row
+reset then leaves pix far below the well} 1830 80 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1920 -300 2 0 {name=Crail1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2040 -300 2 0 {name=Crail2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2160 -300 2 0 {name=Crail3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2280 -300 2 0 {name=Crail4 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 -300 2 0 {name=Crail5 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {5 pF of MIM. Each reset freezes the rail's
+kT/C on pix, which a frame later is no longer
+correlated, 35 uV at 105 C. A MOS capacitor with
+1.2 V across it leaks 1.2 uA at ff_hot} 1940 -420 0 0 0.2 0.2 {layer=8}
+C {iopin.sym} 2520 -180 0 0 {name=p4 lab=vrst}
+N 1600 -460 1600 -430 {}
+N 1600 -370 1600 -330 {}
+N 1600 -270 1600 -180 {}
+N 1600 -180 1600 -30 {}
+N 1600 30 1600 320 {}
+N 1600 -180 1800 -180 {}
+N 1800 -180 1800 30 {}
+N 1800 90 1800 320 {}
+N 1600 320 1800 320 {}
+N 1800 -180 1920 -180 {}
+N 1920 -180 2040 -180 {}
+N 2040 -180 2160 -180 {}
+N 2160 -180 2280 -180 {}
+N 2280 -180 2400 -180 {}
+N 2400 -180 2520 -180 {}
+N 1800 -460 1920 -460 {}
+N 1920 -460 2040 -460 {}
+N 2040 -460 2160 -460 {}
+N 2160 -460 2280 -460 {}
+N 2280 -460 2400 -460 {}
+N 1920 -330 1920 -460 {}
+N 2040 -330 2040 -460 {}
+N 2160 -330 2160 -460 {}
+N 2280 -330 2280 -460 {}
+N 2400 -330 2400 -460 {}
+N 1920 -270 1920 -180 {}
+N 2040 -270 2040 -180 {}
+N 2160 -270 2160 -180 {}
+N 2280 -270 2280 -180 {}
+N 2400 -270 2400 -180 {}

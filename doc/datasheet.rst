@@ -10,7 +10,7 @@ comparator, so the offset drift that total dose causes is removed in the field.
 
 The pixel and the bias path are hardened by design. Only thin-oxide devices are used, every channel
 in the pixel and the bias mirrors is at least 0.5 um long, and no NMOS diffusion touches the
-integrating node: the pixel resets through a PMOS onto a rail about 130 mV below vdd. The trim DAC is
+integrating node: the pixel resets through a PMOS onto a rail at 7/8 of vdd. The trim DAC is
 PMOS, so it does not leak under dose.
 
 Function
@@ -48,7 +48,7 @@ less the loss to the OTA's finite gain), about 1.77.
      - PMOS reset (0.15/1 um) onto vrst, NMOS follower (2/0.5 um), NMOS select (24/0.5 um, 4 fingers)
    * - soacol_sink
      - iref switch and diode, 24 uA sink (38.4/2 um), power-down cut device, MOS capacitance on vbn,
-       the vrst rail (rppd resistor and MIM capacitor)
+       the vrst rail (rhigh divider with 5 pF of MIM, parked at vss in power-down)
    * - soacol_ota
      - single-ended folded cascode, NMOS input pair, trim inputs at the folding nodes
    * - soacol_sc
@@ -102,7 +102,7 @@ Ports
      - amplifier reset with the signal sample, then amplify
    * - pix
      - inout
-     - vrst (about vdd - 0.13 V) after reset, down to 0.25 V below it
+     - vrst (7/8 of vdd) after reset, down to 0.25 V below it
      - integrating node, where the photodiode is attached
    * - col
      - inout
@@ -226,7 +226,11 @@ The column trims itself at every wake, so there is no trim to program. You must 
 
 1. Hold pd high while vdd ramps, and for at least one clock after vdd is within its range.
 2. Release pd with clk running. Keep iref and vref at their levels from the falling pd on.
-3. Wait for ready before you use the column's output. The first row after ready is valid.
+3. Wait for ready before you use the column's output, and discard the first frame after ready.
+   A row is valid once its previous reset came after ready, so the first valid row is the first
+   row of the second frame after ready (the 257th row read, with 256 rows). In power-down the reset
+   rail is parked at vss, so a row reset then sits near 0.19 V and its first read after ready is
+   out of range. The row driver may keep running in power-down.
 4. Cycle pd (high for at least 2 clocks, then low) to trim again. Do this at every power-up, and
    whenever the die temperature has moved by more than 60 C since the last wake, because a code
    found at one temperature holds the offset within 2 mV over a change of at least 60 C. Under dose

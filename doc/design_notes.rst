@@ -29,8 +29,9 @@ architecture, each for the reason given in its own note or here:
   line between rows.
 - The iref pin enters the reference diode through a PMOS switch that opens in power-down. The sink
   cell also makes the pixel reset rail vrst.
-- The pixel's reset PMOS resets pix to vrst, about 130 mV below vdd, not to vdd (pixel reset above
-  the well).
+- The pixel's reset PMOS resets pix to vrst, 7/8 of vdd from a resistor divider in the sink, not to
+  vdd (pixel reset above the well, reset rail noise). The divider is parked at vss in power-down
+  (rows reset in power-down).
 - The wake takes 2 synchroniser clocks, 9 bias clocks and 5 search steps of 5 clocks (2 preset,
   2 integrate, 1 strobe), so done comes 3.55 us after pd falls (wake at the worst row phase).
 - Only the clock gate, the pd inverter and the reset synchroniser stay on vdd in power-down. The
@@ -368,3 +369,68 @@ MOS capacitors, and the strike bench gives 472 to 491 ns over the three corners 
 extracted core). With it the readout noise at ff_hot rose from 556 to 563 uV, the settling stayed
 at 834 to 861 ns (971 ns at the ss_hot_low crossing, 972 ns before), the wake at ss_cold stayed at 9.56 us,
 and the pixel rows did not move (``signoff sim`` on a copy of the project with the new sink).
+
+Reset rail noise
+----------------
+Every pixel reset freezes the noise of vrst on pix, and the signal and reset levels of a row come
+from resets a frame (1.024 ms) apart. Above about 1 kHz the two samples of the rail are
+uncorrelated, so the rail adds sqrt(2) times the column gain times its noise at out. The first rail
+copied 1.25 uA of the reference through 120 kOhm of rppd with 1 pF of MIM. The reference mirror's
+noise and the rail device's flicker noise came on top of the rail's kT/C, so vrst carried 146 uV
+rms from 1 kHz to 1 GHz against a kT/C floor of 74 uV, 364 uV at out, and the noise bench with the
+rail counted gave 670 uV at ff_hot against 600 uV (noise bench, extracted core, first rail).
+
+vrst now comes from a divider of two rhigh arms (20 kOhm over 140 kOhm, 7/8 of vdd) with 5 pF of
+MIM, and carries no copy of the reference. Because both arms are the same resistor, the ratio holds
+over temperature and process, and the drop is 137 to 172 mV from ss_cold to ff_hot. The noise bench
+measures the rail's capacitance and prints its kT/C floor beside the rail's noise, which shows that
+the kit resistors make noise in ngspice: rppd and rhigh each gave kT/C within 1 % in a standalone
+RC check (bench-top, tt), and the bench's rail noise sits 8 to 9 % above its floor. The divider draws
+7.5 uA at tt, so its time constant is 0.09 us and the dip that a pixel reset from a low level leaves
+on vrst has recovered before rst_n rises (rows reset in power-down).
+
+The noise row now holds with the rail at every corner, but the row of the project's own at 540 uV
+(10 % margin) does not. The amplifier and kT/C alone give 563 uV at ff_hot, so no rail can meet it.
+Three attempts were recorded at ff_hot (noise bench):
+
+=============================================================  ==================  ============
+Attempt                                                        Rail at out         Noise
+=============================================================  ==================  ============
+divider with 5 pF (extracted core), as built                   90 uV               570 uV
+divider with 10 pF (extracted core)                            63 uV               566 uV
+reset switch and its dummy twice as wide (schematic core)      89 uV               562 uV
+=============================================================  ==================  ============
+
+The schematic core gives 577 uV with the switch as drawn. The rest is the OTA's own noise in the
+reset phase, spread over its folding sources, mirror and input pair, so the margin needs the OTA's
+bias redesigned, and the row stays in signoff/pending with its best figure.
+
+Rows reset in power-down
+------------------------
+In power-down vbn is grounded, and the first rail rose to vdd. With the row driver running, a pixel
+reset then went to vdd, and the rst_n edge kicked it 18.6 mV above vdd, where its reset PMOS's drain
+conducts into the n-well. After the wake such a row read its signal against the new reset level,
+and a dark row pushed out about 0.21 V above vref (column bench variant, tt).
+
+A rail held at its level in power-down would cost 5 uA against a power-down budget of 1 uA, and
+holding the pixels' reset off in power-down would let their dark current discharge them instead.
+The divider's top arm therefore opens in power-down (Mtop, gate pd), and an NMOS (Mpark) holds vrst
+at vss. A row reset in power-down sits near 0.19 V, far below the well, draws no current, and its
+first read after ready is out of range. The wake_rows bench resets its pixel in power-down and reads
+it in the first three released rows. The first read is not valid. The second has a reset after ready
+behind it, as every row has from the second frame after ready on, and it must agree with the third
+within 0.1 % of the span. The datasheet states the first valid row.
+
+The reset of a pixel from 0.19 V pulls about 8 mV out of vrst, and the rail must bring it back
+within the 0.5 us of rst_n. The second read against the third gave (wake_rows bench, tt):
+
+=================================================  ==============  ==================
+Divider                                            Time constant   Second read error
+=================================================  ==============  ==================
+60 over 420 kOhm, 2.5 uA                           0.26 us         2.66 mV
+30 over 210 kOhm, 5 uA                             0.13 us         0.51 mV
+20 over 140 kOhm, 7.5 uA, as built                 0.09 us         0.24 mV
+=================================================  ==============  ==================
+
+The same dip follows a pixel that was saturated by light, so the last divider also keeps the lag of
+a saturated pixel below 0.1 % of the span. The rail adds about 8 uW to the active power at tt.

@@ -154,3 +154,39 @@ the last column.
      - low
      - Recorded with its figure (residual within one step on one side). The offset rows hold
      - model bench (fpn) and trim bench
+
+Review of the landed column
+---------------------------
+
+The landed column was read again as a camera uses it, with the benches' set-ups changed where a
+case needed a figure. The last column names the run that covers each repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Each pixel reset freezes the noise of vrst on pix, and the noise estimate left it out. With
+       the first rail (a 1.25 uA mirror into 120 kOhm of rppd, 1 pF) the noise bench gives 670 uV
+       at ff_hot against 600 uV
+     - high
+     - vrst comes from a divider of two rhigh arms with 5 pF of MIM, so it carries its kT/C alone.
+       The noise bench counts the rail's frozen noise (sqrt(2) times the column gain, 1 kHz to
+       1 GHz) and prints its kT/C floor. The 10 % margin (540 uV) is not met, because the
+       amplifier alone gives 563 uV at ff_hot. It stays pending as a row of the project's own
+     - noise bench at every corner (rows noise and noise_margin)
+   * - vrst rose to vdd in power-down, so a row reset then was kicked above vdd and read about
+       0.21 V off after the wake
+     - high
+     - The divider's top arm opens in power-down and vrst is parked at vss, so a row reset in
+       power-down sits near 0.19 V. The first frame after ready is not valid, and the datasheet
+       names the first valid row (the first of the second frame)
+     - wake_rows bench at every corner (rows pd_row_well and pd_row_valid)
+   * - .ci/run stopped at pip on a stock machine, whose system Python is externally managed
+     - low
+     - .ci/run makes a virtual environment under build/ and runs the tests and the benches' scripts
+       with it
+     - the clean-clone run of .ci/run with the system Python first on PATH

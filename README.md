@@ -5,10 +5,10 @@ image sensors of nuclear-plant inspection cameras. It reads a 3T pixel through a
 sink and a double-sampling switched-capacitor amplifier, and drives the next stage's 1 pF. At every
 wake a SystemVerilog controller trims the amplifier's offset with a 5-bit PMOS current DAC against a
 StrongARM comparator, so offset drift from total dose is removed in the field. No NMOS diffusion
-touches the integrating node (the pixel reset is PMOS, onto a reset rail that the sink holds about
-130 mV below vdd), and every bias mirror node carries MOS capacitance. The reset rail carries a MIM
-capacitor instead, because a MOS capacitor with the full rail across its thin oxide leaks 1.2 uA at
-105 C.
+touches the integrating node (the pixel reset is PMOS, onto a reset rail that the sink holds at
+7/8 of vdd with a resistor divider), and every bias mirror node carries MOS capacitance. The reset
+rail carries 5 pF of MIM instead, because a MOS capacitor with the full rail across its thin oxide
+leaks 1.2 uA at 105 C, and its divider is parked at vss in power-down.
 
 ```
  vdd  rst_n  sel                                  phi1 phi2 (row timing)
@@ -47,8 +47,10 @@ capacitor instead, because a MOS capacitor with the full rail across its thin ox
 
 A row takes 4 us: phi1 (1 us) resets the amplifier and samples the signal level on Cs, rst_n then
 pulses low for 0.5 us, and out falls from vref by 2.2 A_sf (V_reset - V_signal) during phi2. The
-pixel resets to an internal rail about 130 mV below vdd, so the edges of rst_n and sel leave pix
-below the well of its reset device. sel may stay high through the whole row.
+pixel resets to an internal rail at 7/8 of vdd, so the edges of rst_n and sel leave pix below the
+well of its reset device. sel may stay high through the whole row. The row driver may keep running
+in power-down, but the first frame after ready must be discarded: a row is valid once its previous
+reset came after ready, which is the first row of the second frame after ready.
 
 From a falling pd the controller waits 2 clocks for its synchronised reset, 9 clocks for the bias
 nodes, and 25 clocks for the five search steps (2 preset, 2 integrate and 1 strobe clock each).
