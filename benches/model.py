@@ -115,6 +115,22 @@ def capacitors(text):
             "cs_wire": wires["cs"], "cf_wire": wires["cf"], "sum_wire": wires["sum"]}
 
 
+def rail_units(text):
+    """Units of cap_cmim between vrst and vdd in soacol_sink, each of the load's size."""
+    count = 0
+    for words in subcircuit(text, "soacol_sink"):
+        if words[0].lower().startswith("x") and len(words) > 3 and words[3].lower() == "cap_cmim":
+            if frozenset(word.lower() for word in words[1:3]) != frozenset({"vrst", "vdd"}):
+                continue
+            values = parameters(words[4:])
+            if (number(values["w"]), number(values["l"])) != (LOAD_SIZE, LOAD_SIZE):
+                raise ValueError(f"a rail capacitor of soacol_sink is not {LOAD_SIZE * 1e6:g} um square")
+            count += int(number(values.get("m", "1")))
+    if not count:
+        raise ValueError("soacol_sink has no cap_cmim between vrst and vdd")
+    return count
+
+
 def pair_devices(text, cell, pair):
     """Instances, width and length of each side of a matched pair, from the devices' connections."""
     kind, sides = pair
@@ -373,6 +389,7 @@ def main():
     amplifier_text = (sar.ROOT / "spice/soacol_amp.spice").read_text()
     try:
         capacitor = capacitors(text)
+        rail = rail_units(text)
         pairs = {group: pair_devices(text, "soacol_ota", pair) for group, pair in OTA_PAIRS.items()}
         comparator = pair_devices(text, "soacol_comp", COMPARATOR_PAIR)
         out_wire = wire(amplifier_text, "xout_wire")
@@ -448,6 +465,7 @@ def main():
     # Noise
     ktc = model.ktc_noise(cs, cf, temp)
     photodiode = model.reset_noise(follower["pixel_cap"], gain, temp)
+    rail_noise = model.rail_noise(rail * follower["load_cap"], gain, temp)
 
     # Transfer from dark to the end of the linear range
     try:
@@ -507,6 +525,7 @@ def main():
         "inl_200mv_pct": inl_200,
         "ktc_noise_uv": 1e6 * ktc,
         "photodiode_noise_uv": 1e6 * photodiode,
+        "rail_noise_uv": 1e6 * rail_noise,
         "pixel_cap_ff": 1e15 * follower["pixel_cap"],
         "dose_follower_ua": 1e6 * follower["dosed_ids"],
         "dose_gain_shift_pct": 100 * abs(a_sf_dosed / a_sf - 1),

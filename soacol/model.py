@@ -89,6 +89,14 @@ def ktc_noise(cs, cf, temp_c):
     return math.sqrt(BOLTZMANN * (temp_c + KELVIN) * (cs + cf)) / cf
 
 
+def rail_noise(c_rail, gain, temp_c):
+    """Reset rail's kT/C, frozen on pix by two resets a frame apart, at the output, V rms.
+
+    sqrt(2) A sqrt(kT / C_rail): above about 1 kHz the two samples are uncorrelated.
+    """
+    return math.sqrt(2) * gain * math.sqrt(BOLTZMANN * (temp_c + KELVIN) / c_rail)
+
+
 def reset_noise(c_pd, gain, temp_c):
     """Photodiode reset noise sqrt(kT / C_pd) referred to the output through the column gain, V rms."""
     return gain * math.sqrt(BOLTZMANN * (temp_c + KELVIN) / c_pd)

@@ -89,6 +89,11 @@ def test_reset_noise():
     assert model.reset_noise(30e-15, 2.0, 27) == pytest.approx(743.33e-6, rel=1e-4)
 
 
+def test_rail_noise():
+    # sqrt(2) * 1.77 * sqrt(4.14402e-21 / 5p) = sqrt(2) * 1.77 * 28.789 uV
+    assert model.rail_noise(5e-12, 1.77, 27) == pytest.approx(72.064e-6, rel=1e-4)
+
+
 def test_noise_catches_a_swapped_capacitor():
     assert model.ktc_noise(0.5e-12, 1.1e-12, 27) != pytest.approx(162.85e-6, rel=1e-2)
 
