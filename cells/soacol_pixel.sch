@@ -12,10 +12,12 @@ C {ipin.sym} -200 -160 0 0 {name=p4 lab=rst_n}
 C {ipin.sym} -200 100 0 0 {name=p5 lab=sel}
 C {iopin.sym} -200 180 0 1 {name=p6 lab=col}
 C {iopin.sym} -200 260 0 1 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=Mreset l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=Mreset l=3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PMOS reset to vrst, so no NMOS diffusion touches pix
 and the sel kick leaves pix below the well.
-0.15/1 um keeps its off current low at 105 C} 90 -150 0 0 0.2 0.2 {layer=8}
+0.15/3 um: its release kick and Ccancel leave pix near
+the level where its channel and drain junction leak
+the same at 105 C, so a dark pixel holds over a frame} 90 -150 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 -60 0 0 {name=Mfollower l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {source follower at 24 uA} 570 -70 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 100 2 1 {name=Mselect l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -35,6 +37,11 @@ N 20 -60 460 -60 {}
 N 500 -30 500 70 {}
 C {lab_wire.sym} 500 20 0 0 {name=l_source sig_type=std_logic lab=source}
 N -200 100 460 100 {}
+C {sg13g2_pr/cap_cmim.sym} 300 20 0 0 {name=Ccancel model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -10 0 1 {name=l_Ccancel_top sig_type=std_logic lab=pix}
+C {lab_pin.sym} 300 50 0 1 {name=l_Ccancel_bottom sig_type=std_logic lab=sel}
+T {smallest MIM (MIM.a), 2.1 fF from sel
+takes back most of the follower's kick when sel falls} 320 0 0 0 0.2 0.2 {layer=8}
 N 500 130 500 180 {}
 N 500 180 -200 180 {}
 N 500 -60 540 -60 {}

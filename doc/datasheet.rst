@@ -45,7 +45,8 @@ less the loss to the OTA's finite gain), about 1.77.
    * - Block
      - Contents
    * - soacol_pixel
-     - PMOS reset (0.15/1 um) onto vrst, NMOS follower (2/0.5 um), NMOS select (24/0.5 um, 4 fingers)
+     - PMOS reset (0.15/3 um) onto vrst, NMOS follower (2/0.5 um), NMOS select (24/0.5 um, 4 fingers),
+       2.1 fF MIM from sel to pix
    * - soacol_sink
      - iref switch and diode, 24 uA sink (38.4/2 um), power-down cut device, MOS capacitance on vbn,
        the vrst rail (rppd resistor and MIM capacitor)
