@@ -31,6 +31,8 @@ architecture, each for the reason given in its own note or here:
   cell also makes the pixel reset rail vrst.
 - The pixel's reset PMOS resets pix to vrst, about 130 mV below vdd, not to vdd (pixel reset above
   the well).
+- The pixel's reset PMOS is 0.15/3 um, and a 2.1 fF MIM from sel to pix takes back the follower's
+  kick when sel falls (dark level over a frame).
 - The wake takes 2 synchroniser clocks, 9 bias clocks and 5 search steps of 5 clocks (2 preset,
   2 integrate, 1 strobe), so done comes 3.55 us after pd falls (wake at the worst row phase).
 - Only the clock gate, the pd inverter and the reset synchroniser stay on vdd in power-down. The
@@ -199,12 +201,13 @@ The sink makes vrst with 1.25 uA (a copy of the reference) through 120 kOhm of r
 temperature coefficient keeps the drop near 120 to 145 mV from -40 to 105 C. A first rail of rhigh
 lost half its drop at 105 C (rhigh falls by 0.23 %/K), which left only 21 mV of margin and 12 mV of
 drift at ff_hot. A 2.5 pF MOS capacitor on vrst leaked 1.2 uA at ff_hot through its gate with 1.2 V
-across it, so vrst carries 1 pF of MIM to vdd instead. The reset device is 0.15/1 um, which keeps its
-off current low while pix sits above vrst.
+across it, so vrst carries 1 pF of MIM to vdd instead. The reset device was 0.15/1 um, which kept
+its off current low over 10 us while pix sat above vrst. Over a frame it did not (dark level over a
+frame).
 
 The pixel bench reads the margin below vdd and the dark drift over 10 us unselected. Over the three
-corners the margin is at least 65.7 mV (ss_cold) and the drift at most 3.6 mV (ff_hot), in the whole
-run with the 24 uA sink. The remaining drift at tt is
+corners the margin was at least 65.7 mV (ss_cold) and the drift at most 3.6 mV (ff_hot), in the whole
+run with the 24 uA sink and the 0.15/1 um reset device. The remaining drift at tt is
 the follower's gate current (about 2 pA) and the follower's source creeping up while unselected.
 The drift row's limit of 5 mV is 2 mV in a 4 us row, 1 % of the linear range.
 
@@ -219,6 +222,124 @@ photodiode as a bench-only junction charge, q(V) of a 48 fF graded junction (30 
 reverse bias), with a photocurrent source. The offset, dose, drift, inl, settle and strike benches
 read the pixel through its own reset and this model, and light it with a photocurrent before the
 signal sample.
+
+Dark level over a frame
+-----------------------
+A 3T pixel is read one frame after its reset, 256 rows of 4 us (1.024 ms). The pixel_frame bench
+holds a dark pixel unselected for a frame between its row read and its next read, with the 255
+other rows on the line. Its row figure, frame_dark_mv, is the change of pix from just after the
+select edge to just before the next read. The bench also prints read_dark_mv, the change that the
+column sees from the reset sample of the row read to the signal sample of the next read. The deck
+sets ``rshunt=1e18`` because the configuration's 1e12 would put about 1 pA on pix. In ngspice a later
+.option overrides an earlier one. A test deck confirmed this for the option line that signoff
+writes first: a 1 pF node fed from 1 V through 1e14 ohm settles at 0.9999 V with the deck's option
+and at 0.0099 V without it.
+
+With the 0.15/1 um reset device the dark signal over a frame was 0.56 mV at tt, 3.39 mV at ss_cold
+and 54.6 mV at ff_hot (pixel_frame bench, schematic). At ff_hot the rising rst_n left pix 21 mV
+above vrst and the falling sel 47 mV more, and the off reset device then drew 9.7 pA from pix in
+weak inversion (bench-top, currents probed). At ss_cold pix rises about 3 mV while unselected
+because the follower's source creeps up, and the next read takes that back (read_dark_mv of 0.02
+mV).
+
+The reset device also leaks the other way. Its drain junction in the n-well at vdd puts about 0.5 pA
+into pix at 105 C whatever the level of pix (bench-top, ss at 105 C and 1.08 V, bulk and source
+currents probed). A dark pixel therefore moves towards the level where the channel's current down to
+vrst equals the junction's current up. At ff and 105 C that level is 10 to 20 mV above vrst. At ss
+and 105 C the channel is much weaker, and the junction charges pix by about 13 mV in a frame.
+
+The kit's photodiode (a dantenna diode 6.48 um square, 30 fF at 1.1 V, held at the reset level)
+leaks 84 pA at 27 C and 480 pA at 105 C (pixel_frame bench, tt), which would discharge pix by about
+16 V in a frame. It leaks 9 pA at -40 C (ss_cold) and 514 pA at ff_hot. Nearly all of it comes from
+the model's soft-breakdown term. Without that term the diode's current is below the 1 pA that
+ngspice's own gmin carries at 1 V (bench-top). The pixel's own devices must add less dark signal
+than the photodiode, and only a small share of the 200 mV linear range, because the dark level moves
+with temperature and from pixel to pixel and double sampling does not remove it. With the kit's
+model the first condition does not bind, so the range sets the limit. The row pixel_frame_dark
+allows 5 % of the range, 10 mV over a frame, at every corner.
+
+A 2.1 fF MIM (the smallest, 1.14 um square) from sel to pix now takes back the follower's kick when
+sel falls. It gives the kick back when sel rises for the next read, so the read does not change. On
+its own it left pix 11.6 mV below vrst at ff_hot, where the junction and the channel then charged it
+up by 18 mV. The reset device is now 0.15/3 um. Its larger release kick puts pix back near the level
+of balance at ff and 105 C, and its channel carries a third of the current. Every variant below was
+run at ff_hot with a 2 ns rst_n edge unless an edge is given (bench-top, or ``signoff sim`` on a
+copy of the project):
+
+==================================================  =============================================
+Variant                                             Dark over a frame at ff_hot
+==================================================  =============================================
+0.15/1 um reset device, no MIM (before)             54.6 mV
+0.15/4 um reset device, no MIM                      91.4 mV
+2.1 fF MIM, 0.15/1 um                               18.0 mV
+3.0 fF MIM (1.14 by 1.6 um), 0.15/1 um              37.4 mV
+2.1 fF MIM, 0.15/1.5 um                             11.6 mV
+2.1 fF MIM, 0.15/2 um                               6.1 mV, 12.2 mV with a 20 ns edge
+2.1 fF MIM, 0.15/2.5 um                             0.9 mV, 7.6 mV with 20 ns, 13.4 mV with 50 ns
+2.1 fF MIM, 0.15/3 um (kept)                        4.3 mV, 3.0 mV with 20 ns, 8.9 mV with 50 ns
+2.1 fF MIM, 0.15/4 um                               15.2 mV
+0.5/0.5 um PMOS gate capacitor from sel, 0.15/1 um  79 mV
+0.3/0.5 um NMOS gate capacitor from sel, 0.15/1 um  652 mV
+2.1 fF MIM, 0.15/1 um, 4/0.5 um follower            5.4 mV
+==================================================  =============================================
+
+A gate capacitor would give the smaller coupling that a 0.15/1 um device needs, but its thin oxide
+leaks with about 1.1 V across it while sel is low. The 0.15/3 um device is less sensitive to a
+slower rst_n edge than the shorter ones, because its release kick keeps pix above the level of
+balance. The column bench drives rst_n with 20 ns edges. A 4/0.5 um follower with the 0.15/1 um
+device also holds the row (0.04, 6.0 and 5.4 mV at the three corners, 3.98 mV of drift over 10 us at
+ss_cold) and settles in 984 ns at ss_hot_low, but the benches model the 255 other rows with the
+2/0.5 um follower, so it was not taken.
+
+Over 10 mismatch samples at ff_hot the dark signal over a frame spans 0.37 to 9.88 mV (sigma 2.75
+mV). The reset device's threshold moves the level of balance about one for one.
+
+The kept design against the first one (``signoff sim``, schematic pixel, extracted core where the
+bench uses it):
+
+==========================================  =======  ===============  ===============
+Figure                                      Corner   Before           After
+==========================================  =======  ===============  ===============
+Dark over a frame (pixel_frame bench)       tt       0.56 mV          0.09 mV
+                                            ss_cold  3.39 mV          3.15 mV
+                                            ff_hot   54.6 mV          4.25 mV
+Dark over a frame, 10 mismatch samples      ff_hot   46.5 to 57.2 mV  0.37 to 9.88 mV
+Least margin below the well (pixel bench)   all      65.7 mV          82.9 mV
+Largest drift over 10 us (pixel bench)      all      3.60 mV          1.72 mV
+Linear range (inl bench)                    ss_cold  255.4 mV         241.4 mV
+INL over 200 mV (inl bench)                 ss_cold  0.044 %          0.035 %
+Column gain (column bench)                  tt       1.7727           1.7704
+Wake at the worst row phase (column bench)  tt       9.575 us         9.653 us
+Settling to 0.1 % (settle bench)            tt       836.0 ns         933.4 ns
+                                            ss_cold  834.2 ns         932.3 ns
+                                            ff_hot   860.6 ns         959.9 ns
+==========================================  =======  ===============  ===============
+
+The linear range ends where the inl bench's photocurrent ends, with INL of 0.07 % there in both
+designs. The pixel node now carries about 6 % more capacitance, so the same photocurrent steps reach
+about 5 % less far. The column gain is 1.7616 at ff_hot and 1.7701 at ss_cold, and the wake is 9.684
+us at ff_hot, 9.645 us at ss_cold and 9.662 us at ss_cold with 1.32 V (column bench). The model
+bench's gain agreement at ff_hot is 0.96 %, against 0.67 % in the whole run before.
+
+The settling bench times the output from the reset's falling edge, and its window holds the release
+500 ns later. The larger release kick of the 0.15/3 um device adds about 100 ns there, and up to 113
+ns at the crossings. Settling now misses 1000 ns at the ss_hot_low and ff_wcs crossings (settling
+before from the crossings record, the rest from ``signoff sim`` on a copy of the project):
+
+============  =========================  =======  ================  =========
+Crossing      Dark over a frame, before  After    Settling, before  After
+============  =========================  =======  ================  =========
+ss_hot_low    6.2 mV                     13.0 mV  972.4 ns          1081 ns
+ff_hot_low    46.7 mV                    3.5 mV   850.8 ns          945.6 ns
+ss_cold_high  3.4 mV                     3.2 mV   831.5 ns          934.2 ns
+ff_cold_high  0.2 mV                     0.5 mV   741.6 ns          814.8 ns
+ff_wcs        35.9 mV                    14.6 mV  928.5 ns          1041.5 ns
+ss_bcs        3.4 mV                     3.2 mV   786.6 ns          875.1 ns
+============  =========================  =======  ================  =========
+
+Both of those crossings also miss the frame row, because at ss devices or with the wcs rail (176 mV
+below vdd) the channel is too weak to hold the junction's current. The larger follower keeps the
+settling but misses the same two crossings of the frame row (12.8 and 21.4 mV).
 
 Late offset reading against a drifting pixel
 ---------------------------------------------
