@@ -93,21 +93,21 @@ N 1040 320 1080 320 {}
 N 1080 320 1320 320 {}
 N 1320 320 1360 320 {}
 N 1360 320 1600 320 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -400 0 0 {name=Mtop l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -400 0 0 {name=Mtop l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 -400 0 0 {name=l_Mtop_G sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1600 -400 0 1 {name=l_Mtop_B sig_type=std_logic lab=vdd}
 T {opens the divider in power-down.
-About 0.5 kOhm on, 2.7 % of the top arm} 1620 -440 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1600 -300 0 0 {name=Rtop w=0.5e-6 l=7.35e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
-T {20 kOhm over 140 kOhm sets vrst at 7/8 of vdd,
+About 0.3 kOhm on, 2.7 % of the top arm} 1620 -440 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1600 -300 0 0 {name=Rtop w=1e-6 l=8.82e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+T {12 kOhm over 84 kOhm sets vrst at 7/8 of vdd,
 150 mV below vdd at 1.2 V. Both arms are rhigh,
 so the ratio holds over temperature and process,
 and the rail carries no copy of the reference's noise.
-7.5 uA gives a 0.09 us time constant with 5 pF,
+12.5 uA gives a 53 ns time constant with 5 pF,
 so the dip of a pixel reset from a low level
 has recovered to 0.1 mV by the end of rst_n} 1620 -320 0 0 0.2 0.2 {layer=8}
 C {lab_wire.sym} 1600 -360 0 0 {name=l_top sig_type=std_logic lab=top}
-C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=Rbottom w=0.5e-6 l=51.45e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=Rbottom w=1e-6 l=61.76e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1780 60 0 0 {name=Mpark l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1760 60 0 0 {name=l_Mpark_G sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1800 60 0 1 {name=l_Mpark_B sig_type=std_logic lab=vss}

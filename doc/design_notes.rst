@@ -501,13 +501,13 @@ noise and the rail device's flicker noise came on top of the rail's kT/C, so vrs
 rms from 1 kHz to 1 GHz against a kT/C floor of 74 uV, 364 uV at out, and the noise bench with the
 rail counted gave 670 uV at ff_hot against 600 uV (noise bench, extracted core, first rail).
 
-vrst now comes from a divider of two rhigh arms (20 kOhm over 140 kOhm, 7/8 of vdd) with 5 pF of
+vrst now comes from a divider of two rhigh arms (12 kOhm over 84 kOhm, 7/8 of vdd) with 5 pF of
 MIM, and carries no copy of the reference. Because both arms are the same resistor, the ratio holds
 over temperature and process, and the drop is 137 to 172 mV from ss_cold to ff_hot. The noise bench
 measures the rail's capacitance and prints its kT/C floor beside the rail's noise, which shows that
 the kit resistors make noise in ngspice: rppd and rhigh each gave kT/C within 1 % in a standalone
-RC check (bench-top, tt), and the bench's rail noise sits 8 to 9 % above its floor. The divider draws
-7.5 uA at tt, so its time constant is 0.09 us and the dip that a pixel reset from a low level leaves
+RC check (bench-top, tt), and the bench's rail noise sits about 5 % above its floor. The divider draws
+12.5 uA at tt, so its time constant is 53 ns and the dip that a pixel reset from a low level leaves
 on vrst has recovered before rst_n rises (rows reset in power-down).
 
 The noise row now holds with the rail at every corner, but the row of the project's own at 540 uV
@@ -543,15 +543,20 @@ behind it, as every row has from the second frame after ready on, and it must ag
 within 0.1 % of the span. The datasheet states the first valid row.
 
 The reset of a pixel from 0.19 V pulls about 8 mV out of vrst, and the rail must bring it back
-within the 0.5 us of rst_n. The second read against the third gave (wake_rows bench, tt):
+within the 0.5 us of rst_n. The second read against the third gave (wake_rows bench, the last two
+on copies of the project with the 0.15/3 um reset device):
 
-=================================================  ==============  ==================
-Divider                                            Time constant   Second read error
-=================================================  ==============  ==================
-60 over 420 kOhm, 2.5 uA                           0.26 us         2.66 mV
-30 over 210 kOhm, 5 uA                             0.13 us         0.51 mV
-20 over 140 kOhm, 7.5 uA, as built                 0.09 us         0.24 mV
-=================================================  ==============  ==================
+==========================================  ==============  =======  ==================
+Divider                                     Time constant   Corner   Second read error
+==========================================  ==============  =======  ==================
+60 over 420 kOhm, 2.5 uA                    0.26 us         tt       2.66 mV
+30 over 210 kOhm, 5 uA                      0.13 us         tt       0.51 mV
+20 over 140 kOhm, 7.5 uA                    0.09 us         tt       0.24 mV
+20 over 140 kOhm, 7.5 uA                    0.09 us         ss_cold  0.92 mV
+10 over 70 kOhm, 15 uA                      44 ns           ss_cold  0.066 mV
+==========================================  ==============  =======  ==================
 
-The same dip follows a pixel that was saturated by light, so the last divider also keeps the lag of
-a saturated pixel below 0.1 % of the span. The rail adds about 8 uW to the active power at tt.
+The divider is now 12 over 84 kOhm (12.5 uA, 53 ns at tt), which the wake_rows bench holds at every
+corner in the whole run. The same dip follows a pixel that was saturated by light, so the divider
+also keeps the lag of a saturated pixel below 0.1 % of the span. The rail adds about 13 uW to the
+active power at tt.

@@ -185,6 +185,14 @@ case needed a figure. The last column names the run that covers each repair.
        power-down sits near 0.19 V. The first frame after ready is not valid, and the datasheet
        names the first valid row (the first of the second frame)
      - wake_rows bench at every corner (rows pd_row_well and pd_row_valid)
+   * - A 3T pixel is read a frame (1.024 ms) after its reset, but its dark level was timed over
+       10 us. Over a frame with no shunt on pix it moved 54.6 mV at ff_hot
+     - medium
+     - The reset device is 0.15/3 um and a 2.1 fF MIM from sel takes back the select kick, so pix
+       starts near the level where the reset device's channel and drain junction balance. The
+       limit, 5 % of the linear range, is derived in the design notes beside the kit photodiode's
+       dark current at 105 C. Settling is about 100 ns slower
+     - pixel_frame bench at every corner, no shunt on pix (row pixel_frame_dark)
    * - .ci/run stopped at pip on a stock machine, whose system Python is externally managed
      - low
      - .ci/run makes a virtual environment under build/ and runs the tests and the benches' scripts
