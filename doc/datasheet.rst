@@ -242,9 +242,9 @@ The code is held in the controller and is not brought out of the column. In simu
 on the nets trim0 to trim4 of soacol_column after ready (the column bench saves them). A code of 0
 or 31 means that the offset was out of the DAC's range.
 
-To check the result, read a dark row right after ready. With the pixel reset and not exposed, out
-at the end of phi1 minus vref is the input-referred offset times one (the amplifier is in its
-reset configuration), and it must be within 2 mV. The trim bench reads the offset the same way, and
+To check the result, read out at the end of phi1 in any row after ready. The amplifier is then in
+its reset configuration, so the pixel's level does not enter, and out minus vref is the
+input-referred offset times one. It must be within 2 mV. The trim bench reads the offset the same way, and
 also late in phi2 with the pixel held, which adds the reset switch's injection.
 
 The search keeps the largest code that does not over-correct, so the residual lies between zero and
@@ -512,6 +512,13 @@ Known limits
   noise row. Correlated double sampling of the same reset would remove it, which a 3T pixel read
   signal first cannot do.
 - The strike recovery meets its stretch row by 9 ns at ff_hot.
+- The readout noise with the reset rail counted meets the noise row, but not the 10 % margin that
+  the project holds it to (540 uV), because the amplifier alone gives 563 uV at ff_hot.
+- A dark pixel's level moves by up to 10 mV over a frame at 105 C, set by the reset device's
+  channel and its drain junction in the n-well, and it varies from pixel to pixel with the reset
+  device's threshold. Double sampling does not remove it.
+- The settling time includes the release of the pixel reset, whose kick grew with the 0.15/3 um
+  reset device, so settling meets 1000 ns with about 4 % to spare at ff_hot.
 - The model's offset sigma leaves out the DAC's units, and the comparator's sigma holds only its
   input pair.
 
