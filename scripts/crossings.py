@@ -11,7 +11,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "crossings/soacol_crossings.toml"
-CORNERS = ["ss_hot_low", "ff_hot_low", "ss_cold_high", "ff_cold_high", "ff_wcs", "ss_bcs"]
+CORNERS = ["ss_hot_low", "ff_hot_low", "ss_cold_high", "ff_cold_high", "ff_wcs", "ss_bcs",
+           "sf_cold_high", "sf_hot_low", "fs_hot_low", "fs_cold_high"]
 
 # Bench, the block it stands for, and extra arguments
 BENCHES = [
@@ -27,10 +28,10 @@ BENCHES = [
 FIGURE = re.compile(r"^(\w+) (\w+): (.*)$")
 
 
-def run(bench, extra):
-    """Run one bench at every crossing in turn, since runs of one bench share a folder."""
+def run(bench, extra, corners):
+    """Run one bench at each crossing in turn, since runs of one bench share a folder."""
     results = {}
-    for corner in CORNERS:
+    for corner in corners:
         command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *extra]
         print(f"crossings: {bench} at {corner}", flush=True)
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -52,12 +53,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc/crossings.csv")
     parser.add_argument("--only", nargs="*", help="benches to run")
+    parser.add_argument("--corners", nargs="*", choices=CORNERS, help="crossings to run")
+    parser.add_argument("--jobs", type=int, default=2, help="benches run side by side")
     args = parser.parse_args(argv)
     benches = [entry for entry in BENCHES if not args.only or entry[0] in args.only]
+    corners = [corner for corner in CORNERS if not args.corners or corner in args.corners]
 
-    # Run the benches side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(benches)) as pool:
-        results = dict(pool.map(lambda entry: run(entry[0], entry[2]), benches))
+    # Run the benches side by side, a few at a time
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = dict(pool.map(lambda entry: run(entry[0], entry[2], corners), benches))
 
     # Merge into the record, keeping benches that were not run this time
     record = {}
