@@ -44,7 +44,11 @@ iunbalance out vss dc 0
 
 * Limit the step to 1 ns and raise gmin to 10 pS, which keeps the comparator's regeneration from
 * stopping ngspice ('timestep too small') at ss, -40 C and 1.32 V.
-.option gmin=1e-11
+* Set chgtol to 0.1 fC, below the charge that a kit cell's inner node swings, so that the step
+* control follows every cell's switching. With the default 10 fC one step spanned the controller's
+* clock gate switching at sf, -40 C and 1.32 V, Newton diverged into NaN inside the PSP model, and
+* every shorter retry restarted from that NaN.
+.option gmin=1e-11 chgtol=1e-16
 .tran 2n 16.5u 0 1n
 .save v(out) v(pix) v(vref) v(ready) v(pd) v(xcolumn.done) v(xcolumn.cal) v(xcolumn.strobe) v(xcolumn.trim0) v(xcolumn.trim1) v(xcolumn.trim2) v(xcolumn.trim3) v(xcolumn.trim4) v(col) v(iref) v(xcolumn.xamp.xota.vbp) v(xcolumn.xamp.xota.vcp) v(xcolumn.xamp.xota.vcn) v(xcolumn.xamp.xdac.vbd)
 
