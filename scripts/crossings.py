@@ -29,10 +29,11 @@ FIGURE = re.compile(r"^(\w+) (\w+): (.*)$")
 
 
 def run(bench, extra, corners):
-    """Run one bench at each crossing in turn, since runs of one bench share a folder."""
+    """Run one bench at each crossing in turn, each run in a folder of its own."""
     results = {}
     for corner in corners:
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *extra]
+        folder = f"build/signoff/crossings.{bench}.{corner}"
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", folder, "-j", "1", *extra]
         print(f"crossings: {bench} at {corner}", flush=True)
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         figures = None

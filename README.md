@@ -149,9 +149,11 @@ configurations, and the pending list):
     make test
 
 Run each block's shortest bench at the crossings of the ranges that the three corners leave out
-(outside CI, about 40 minutes). The record goes to `doc/crossings.csv`:
+(outside CI, two benches at a time, about three and a half hours, most of it the column bench). The
+record goes to `doc/crossings.csv`, and `--only` and `--corners` pick benches and crossings:
 
     make crossings
+    python3 scripts/crossings.py --only column --corners sf_cold_high
 
 Record the model's full transfer and its trim over 1,000 columns (outside CI, a model bench run at
 tt each). The records go to `doc/model_transfer.csv` and `doc/model_trim.csv`, failures too:
