@@ -146,11 +146,12 @@ three corners.
      - 105 C
      - bcs
 
-Each block's shortest bench was also run at six crossings of these ranges: ss and ff at 105 C and
-1.08 V, ss and ff at -40 C and 1.32 V, ff devices with wcs passives at 105 C and 1.32 V, and ss
-devices with bcs passives at -40 C and 1.08 V (``make crossings``, record in doc/crossings.csv). The
-column works at all six. The crossing of ss, -40 C and 1.32 V is kept as a row of its own
-(wake_cold_high).
+Each block's shortest bench was also run at ten crossings of these ranges: ss and ff at 105 C and
+1.08 V, ss and ff at -40 C and 1.32 V, ff devices with wcs passives at 105 C and 1.32 V, ss
+devices with bcs passives at -40 C and 1.08 V, and the mixed corners sf (slow NMOS, fast PMOS, wcs
+passives) and fs (fast NMOS, slow PMOS, bcs passives), each at -40 C and 1.32 V and at 105 C and
+1.08 V (``make crossings``, record in doc/crossings.csv). The column works at all ten. The crossing
+of ss, -40 C and 1.32 V is kept as a row of its own (wake_cold_high).
 
 Row timing
 ----------

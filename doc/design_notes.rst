@@ -132,25 +132,70 @@ comparator and header keep their label grids for now.
 
 Crossings of the ranges
 -----------------------
-Each block's shortest bench was run once, outside CI, at six crossings that the three sign-off
-corners leave out: ss at 105 C and 1.08 V (ss_hot_low), ff at 105 C and 1.08 V (ff_hot_low), ss and
-ff at -40 C and 1.32 V (ss_cold_high, ff_cold_high), ff devices with wcs passives at 105 C and
-1.32 V (ff_wcs), and ss devices with bcs passives at -40 C and 1.08 V (ss_bcs). The record, with
-every figure, is doc/crossings.csv (``make crossings``, extracted core). In short:
+Each block's shortest bench was run once, outside CI, at ten crossings that the three sign-off
+corners leave out. Six keep the devices of one process corner: ss at 105 C and 1.08 V
+(ss_hot_low), ff at 105 C and 1.08 V (ff_hot_low), ss and ff at -40 C and 1.32 V (ss_cold_high,
+ff_cold_high), ff devices with wcs passives at 105 C and 1.32 V (ff_wcs), and ss devices with bcs
+passives at -40 C and 1.08 V (ss_bcs). Four mix the devices: slow NMOS with fast PMOS (sf) and wcs
+passives at -40 C and 1.32 V (sf_cold_high) and at 105 C and 1.08 V (sf_hot_low), and fast NMOS
+with slow PMOS (fs) and bcs passives at 105 C and 1.08 V (fs_hot_low) and at -40 C and 1.32 V
+(fs_cold_high). The record, with every figure, is doc/crossings.csv (``make crossings``, extracted
+core). In short:
 
 - pixel: 44 to 107 mV below the well, dark drift at most 2.9 mV in 10 us (ff_hot_low). The least
   margin is at ss_bcs, where the rppd rail drops only 96 mV.
-- amplifier loop: phase margin 89.8 deg or more. Readout noise at most 534 uV (ff_hot_low).
-- settling: 972 ns at ss_hot_low, the closest to the 1000 ns limit, and 928 ns at ff_wcs.
+- amplifier loop: phase margin 89.8 deg or more. Readout noise at most 556 uV (fs_hot_low).
+- settling: 972 ns at ss_hot_low, the closest to the 1000 ns limit, and 964 ns at sf_hot_low.
 - linearity: range 252 mV or more with INL at most 0.10 %.
-- trim without mismatch: 0.30 mV or less after trim.
-- whole column: gain 1.704 to 1.816, wake 9.49 to 9.69 us at the worst row phase (9.69 us at
-  ss_hot_low), offset after the wake at most 0.75 mV (ff_wcs).
+- trim without mismatch: 0.34 mV or less after trim (fs_hot_low).
+- whole column: gain 1.704 to 1.816, wake 9.49 to 9.69 us at the worst row phase, offset after the wake at most
+  0.75 mV (ff_wcs).
 
-Two failures were found at the crossings and mended. At ss_cold_high the wake left the column 6.3 mV
-off (wake at the worst row phase), and the column bench stopped with 'timestep too small' while the
-comparator regenerated. The bench now limits its step to 1 ns and sets gmin to 10 pS, and the
-wake steps have 2 preset clocks. The ss_cold_high case stays in the crossings record.
+The mixed crossings, from the same record:
+
+===================================  ============  ==========  ==========  ============
+Figure                               sf_cold_high  sf_hot_low  fs_hot_low  fs_cold_high
+===================================  ============  ==========  ==========  ============
+Pixel margin below the well (mV)     70.2          95.7        75.6        58.2
+Dark drift in 10 us (mV)             1.70          0.95        0.63        0.27
+Loop phase margin (deg)              92.3          95.2        95.1        91.1
+Settling to 0.1 % (ns)               819           964         859         750
+Readout noise (uV rms)               429           510         556         477
+Linear range (mV)                    272           252         253         273
+INL (%)                              0.041         0.092       0.088       0.025
+Offset after trim, no mismatch (mV)  0.10          0.14        0.34        0.26
+Column gain                          1.801         1.707       1.720       1.813
+Wake at the worst row phase (us)     9.57          9.69        9.58        9.49
+Offset after the wake (mV)           -0.03         -0.47       -0.13       0.21
+===================================  ============  ==========  ==========  ============
+
+Two failures were found at the first six crossings and mended. At ss_cold_high the wake left the
+column 6.3 mV off (wake at the worst row phase), and the column bench stopped with 'timestep too
+small' while the comparator regenerated. The bench limits its step to 1 ns and sets gmin to 10 pS,
+and the wake steps have 2 preset clocks. The ss_cold_high case stays in the crossings record.
+
+At sf_cold_high the column bench stopped with 'Timestep too small; time = 3.05037e-06, timestep =
+1.25e-21: cause unrecorded', on the clock edge that ends the second search step's strobe. ngspice
+gives no cause when the solution holds a NaN. A copy of the deck that saved every node and every
+Newton iterate after 3.05 us, and trapped floating-point exceptions inside the PSP model, showed the
+sequence (bench-top). The clock reached the always-on AND gate within one 0.28 ns step, and in that
+step clock_on and the controller's clock gate (xctrl_gate, a sg13g2_lgcp_1 on vddc) both switched.
+Newton's iterates on the clock gate's inner nodes swung between -6.7 and 2.4 V, then vddc reached 42
+V and the iterates grew past 1e16 V. The PSP model took the square root of a negative number, first
+in the amp_line clamp, and the solution became NaN. An OSDI model evaluates at the last iterate and
+makes no prediction of its own, so every shorter retry started from that NaN, down to the minimum
+step of 1e-20 s. No node was left floating and no latch stayed unresolved, and the comparator had
+decided 90 ns before.
+
+The charge floor of ngspice's step control, chgtol, is 10 fC by default, more than a kit cell's inner
+node swings, so one step could span the clock gate's switching. The column bench now sets chgtol to
+0.1 fC, which had already let the controller on transistors run (controller on transistors through
+the wake). The column then runs at every crossing, and at tt it gives a gain of 1.773 and a wake of
+9.57 us (column bench, ``signoff sim``, extracted core). A run takes about twice as long, 18 to 20
+minutes at one corner. The column rows of the first six crossings in the record predate this option.
+A 1 pF cap_cmim from vddc to vss, tried first, passed 3.05 us but stopped the same way at 8.52 us, at
+the hand-over, so it was not kept (bench-top). Without it vddc moves by up to 96 mV below vdd and 11
+mV above it at each clock edge at sf_cold_high, because only the header holds it (bench-top).
 
 Folding node collapse
 ---------------------
@@ -243,6 +288,10 @@ Simulator traps
   which is small against the 7.65 uA of line leakage that it watches.
 - The column bench stopped with 'timestep too small' while the comparator regenerated at ss, -40 C
   and 1.32 V. It limits its step to 1 ns and sets gmin to 10 pS.
+- 'timestep too small' with 'cause unrecorded' means that the solution held a NaN. The kit's PSP
+  model (OSDI) has no voltage limiting and evaluates at the last Newton iterate, so once an iterate
+  diverges into NaN every shorter retry starts from it. The column bench sets chgtol to 0.1 fC, so
+  that no step spans a kit cell's switching (crossings of the ranges).
 - One ngspice process can run the Icarus controller only once: a second instance or a second
   analysis stops with "This VVP simulation has already run". The column bench therefore injects its
   known offset with one sign per corner (positive at tt and ff_hot, negative at ss_cold) and runs one
