@@ -14,6 +14,9 @@ def column_body(controller):
     text = (ROOT / "benches/column.sp").read_text()
     text = re.sub(r"(?ms)^\.control.*?^\.endc\s*", "", text.split("\n", 1)[1])
     text = re.sub(r"(?m)^\.(tran|save)\b.*$", "", text)
+
+    # Drop the column bench's small chgtol, which only the sf crossing needs and which doubles a run
+    text = re.sub(r"(?m)^(\.option .*?) chgtol=\S+", r"\1", text)
     text = text.replace("../spice/soacol_ctrl_cosim.spice", str(controller))
     return re.sub(r"(?m)^\.include (?!/)(\S+)", lambda match: f".include {(ROOT / 'benches' / match[1]).resolve()}", text)
 

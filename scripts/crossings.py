@@ -17,6 +17,7 @@ CORNERS = ["ss_hot_low", "ff_hot_low", "ss_cold_high", "ff_cold_high", "ff_wcs",
 # Bench, the block it stands for, and extra arguments
 BENCHES = [
     ("pixel", "pixel and reset rail", []),
+    ("pixel_frame", "pixel's dark level over a frame", []),
     ("loop", "amplifier loop", []),
     ("settle", "amplifier settling", []),
     ("noise", "amplifier noise", []),
