@@ -193,6 +193,14 @@ case needed a figure. The last column names the run that covers each repair.
        limit, 5 % of the linear range, is derived in the design notes beside the kit photodiode's
        dark current at 105 C. Settling is about 100 ns slower
      - pixel_frame bench at every corner, no shunt on pix (row pixel_frame_dark)
+   * - The column bench stopped ngspice ('timestep too small') at sf devices, 1.32 V, -40 C with
+       wcs passives
+     - medium
+     - The stop was a NaN from the PSP model after one step spanned the controller's clock gate
+       switching, not a floating node or an unresolved latch. The column bench sets chgtol to
+       0.1 fC, and the crossings include sf and fs at both ends of the ranges
+     - ``make crossings`` at sf_cold_high, sf_hot_low, fs_hot_low and fs_cold_high (record in
+       doc/crossings.csv)
    * - .ci/run stopped at pip on a stock machine, whose system Python is externally managed
      - low
      - .ci/run makes a virtual environment under build/ and runs the tests and the benches' scripts
