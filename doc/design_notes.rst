@@ -143,29 +143,40 @@ passives at -40 C and 1.08 V (ss_bcs). Four mix the devices: slow NMOS with fast
 passives at -40 C and 1.32 V (sf_cold_high) and at 105 C and 1.08 V (sf_hot_low), and fast NMOS
 with slow PMOS (fs) and bcs passives at 105 C and 1.08 V (fs_hot_low) and at -40 C and 1.32 V
 (fs_cold_high). The record, with every figure, is doc/crossings.csv (``make crossings``, extracted
-core). In short:
+core). The pixel, pixel_frame, noise, settle and inl rows come from a run with the rhigh rail and
+the 0.15/3 um reset device. The loop, trim and column rows come from the runs before those two
+changes, and the column rows of the first six crossings also predate the column bench's chgtol. In
+short:
 
-- pixel: 44 to 107 mV below the well, dark drift at most 2.9 mV in 10 us (ff_hot_low). The least
-  margin is at ss_bcs, where the rppd rail drops only 96 mV.
-- amplifier loop: phase margin 89.8 deg or more. Readout noise at most 556 uV (fs_hot_low).
-- settling: 972 ns at ss_hot_low, the closest to the 1000 ns limit, and 964 ns at sf_hot_low.
-- linearity: range 252 mV or more with INL at most 0.10 %.
+- pixel: 100 to 124 mV below the well, dark drift at most 1.75 mV in 10 us (ss_bcs).
+- pixel over a frame: at most 3.2 mV at -40 C, but 11.1 to 13.1 mV at the 105 C crossings against
+  the row's 10 mV (ff_wcs, ss_hot_low, fs_hot_low, sf_hot_low). At ss, sf and fs at 105 C the
+  channel of the reset device is too weak to hold pix against its drain junction (dark level over a
+  frame). The cause at ff_wcs, where pix falls by 13.1 mV, has not been traced.
+- amplifier loop: phase margin 89.8 deg or more.
+- readout noise with the rail: at most 562 uV (fs_hot_low).
+- settling: 1081.5 ns at ss_hot_low, 1082.9 ns at sf_hot_low and 1040.6 ns at ff_wcs, against
+  1000 ns. The larger release kick of the 0.15/3 um reset device adds about 100 ns at every corner.
+- linearity: range 239 mV or more with INL at most 0.11 %.
 - trim without mismatch: 0.34 mV or less after trim (fs_hot_low).
-- whole column: gain 1.704 to 1.816, wake 9.49 to 9.69 us at the worst row phase, offset after the wake at most
-  0.75 mV (ff_wcs).
+- whole column: gain 1.704 to 1.816, wake 9.49 to 9.69 us at the worst row phase, offset after the
+  wake at most 0.75 mV (ff_wcs).
+
+The misses of settling and of the frame row at these crossings stay in signoff/pending.
 
 The mixed crossings, from the same record:
 
 ===================================  ============  ==========  ==========  ============
 Figure                               sf_cold_high  sf_hot_low  fs_hot_low  fs_cold_high
 ===================================  ============  ==========  ==========  ============
-Pixel margin below the well (mV)     70.2          95.7        75.6        58.2
-Dark drift in 10 us (mV)             1.70          0.95        0.63        0.27
+Pixel margin below the well (mV)     115.0         100.4       110.1       123.2
+Dark drift in 10 us (mV)             1.33          0.64        0.65        0.03
+Dark over a frame (mV)               2.60          11.1        11.5        1.00
 Loop phase margin (deg)              92.3          95.2        95.1        91.1
-Settling to 0.1 % (ns)               819           964         859         750
-Readout noise (uV rms)               429           510         556         477
-Linear range (mV)                    272           252         253         273
-INL (%)                              0.041         0.092       0.088       0.025
+Settling to 0.1 % (ns)               912           1083        949         818
+Readout noise with the rail (uV)     434           515         562         482
+Linear range (mV)                    254           240         241         257
+INL (%)                              0.052         0.091       0.098       0.047
 Offset after trim, no mismatch (mV)  0.10          0.14        0.34        0.26
 Column gain                          1.801         1.707       1.720       1.813
 Wake at the worst row phase (us)     9.57          9.69        9.58        9.49
@@ -195,7 +206,8 @@ node swings, so one step could span the clock gate's switching. The column bench
 0.1 fC, which had already let the controller on transistors run (controller on transistors through
 the wake). The column then runs at every crossing, and at tt it gives a gain of 1.773 and a wake of
 9.57 us (column bench, ``signoff sim``, extracted core). A run takes about twice as long, 18 to 20
-minutes at one corner. The column rows of the first six crossings in the record predate this option.
+minutes at one corner. The power bench builds its decks from the column bench and drops the option,
+which only the sf crossing needs, so that its runs stay within their time-out. The column rows of the first six crossings in the record predate this option.
 A 1 pF cap_cmim from vddc to vss, tried first, passed 3.05 us but stopped the same way at 8.52 us, at
 the hand-over, so it was not kept (bench-top). Without it vddc moves by up to 96 mV below vdd and 11
 mV above it at each clock edge at sf_cold_high, because only the header holds it (bench-top).
