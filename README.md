@@ -177,7 +177,8 @@ Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python module, OpenROAD w
 OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 PDK under `PDK_ROOT`. The unit tests
 need pytest and numpy, and the datasheet's plots matplotlib. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Until the items in `signoff/pending` are closed the run ends with
-`SIGNOFF OPEN`.
+`SIGNOFF OPEN`. `.ci/run` installs the Python packages into a virtual environment under
+`build/venv`, because a stock machine's system Python refuses pip, and runs `make test` with it.
 
 ## Layout of the project
 
