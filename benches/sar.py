@@ -112,6 +112,10 @@ def step_stimulus(vdd):
         driven("sel", f"{vdd}"),
         driven("rst_n", f"pwl 0 0 50n 0 51n {vdd}"),
         PHOTODIODE,
+        # Set chgtol to 0.1 fC, as the column bench does, because with the default 10 fC one step
+        # spanned the comparator's reset at the strobe's fall and ngspice stopped at vref (dose
+        # bench, tt sample 3)
+        ".option chgtol=1e-16",
         f".tran 1n {strobe_end + 50}n",
         ".control\nrun",
         f"meas tran decision find v(decision) at={strobe_end + 40}n",
