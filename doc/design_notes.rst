@@ -621,3 +621,19 @@ The divider is now 12 over 84 kOhm (12.5 uA, 53 ns at tt), which the wake_rows b
 corner in the whole run. The same dip follows a pixel that was saturated by light, so the divider
 also keeps the lag of a saturated pixel below 0.1 % of the span. The rail adds about 13 uW to the
 active power at tt.
+
+Whole run after the rail and pixel changes
+------------------------------------------
+The first whole run on a clean clone, with the system Python first on PATH, failed in three places.
+The flow's scripts import PyYAML, which the virtual environment of .ci/run did not hold, so it now
+installs it too. The first run also put /usr/bin ahead of /usr/local/bin, where an older Icarus
+Verilog compiled a controller that ngspice's co-simulation could not load, so the clean run keeps the
+machine's own order and only leaves out other Pythons. In the dose bench, tt sample 3 stopped ngspice
+('timestep too small', at vref) at the strobe's fall of a search step, and the same deck ran with
+chgtol at 0.1 fC, so the search step decks now set it as the column bench does.
+
+The strike row (stretch) was not measured at ff_hot in that run. After the strike the output stayed
+about 1.1 mV above its level before it (0.59709 V before, 0.59816 V at the end of the record,
+strike bench, extracted core), so it never re-entered the 1 mV band. tt and ss_cold recovered in 472
+and 467 ns. The shift came with the 0.15/3 um reset device and the MIM from sel, and it has not been
+traced to its node yet, so the case stays in signoff/pending.
