@@ -536,4 +536,6 @@ cells.
 Plots
 -----
 Every plot is made by scripts/datasheet_plots.py (``make datasheet-plots``) from fresh simulations,
-and names its run at its foot.
+and names its run at its foot. The plots in this revision were made before the reset rail became a
+divider and the reset device became 0.15/3 um, and have not been made again since, so their figures
+differ from the results table.
