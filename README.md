@@ -82,6 +82,26 @@ schematics, so each figure is marked extracted core. The model figures come from
 with parameters from block simulations at the same corner. Rows below the line are the project's
 own.
 
+The table is from that run, before the reset rail became a divider, the reset device became
+0.15/3 um and the rows of power-down, frame and rail noise were added. The figures of those changes
+so far come from `signoff sim` runs and from a first whole run on a clean clone, which failed for
+the reasons in the design notes (whole run after the rail and pixel changes). They are:
+
+| Row | Limit | Figure (worst) | Corner | Run and source | Status |
+| --- | --- | --- | --- | --- | --- |
+| Readout noise with the reset rail counted | 600 uV | 569.9 uV | ff_hot | first whole run, noise bench, extracted core | met |
+| Readout noise, 10 % margin (project) | 540 uV | 569.9 uV | ff_hot | first whole run, noise bench, extracted core | pending |
+| Settling to 0.1 % into 1 pF | 1000 ns | 956.7 ns | ff_hot | first whole run, settle bench, extracted core | met |
+| Gain shift under dose | 1 % | 0.904 % | ss_cold | first whole run, dose bench, extracted core | met |
+| Model against transistors, column gain | 2 % | 0.817 % | ff_hot | first whole run, model bench | met |
+| Strike recovery (stretch) | 500 ns | 472 ns, not measured at ff_hot | tt | first whole run, strike bench, extracted core | pending |
+| Linear range | 200 mV | 239.9 mV | ss_cold | signoff sim, inl bench, extracted core | met |
+| Pixel's own dark level over a frame (project) | 10 mV | 7.67 mV (kit photodiode 505 pA at 105 C) | ff_hot | signoff sim, pixel_frame bench, schematic | met |
+| Second frame after a wake, row reset in power-down (project) | 0.37 mV | 0.099 mV | ss_cold | signoff sim, wake_rows bench, extracted core | met |
+| Pixel below the well, row reset in power-down (project) | 0 mV | 1009 mV | ss_cold | signoff sim, wake_rows bench, extracted core | met |
+
+The last whole run before these changes:
+
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 | --- | --- | --- | --- | --- | --- |
 | Column gain, typical | 1.65 to 2.0 V/V | 1.773 | tt | column bench, extracted core | met |
