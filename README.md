@@ -84,8 +84,9 @@ own.
 
 The table is from that run, before the reset rail became a divider, the reset device became
 0.15/3 um and the rows of power-down, frame and rail noise were added. The figures of those changes
-so far come from `signoff sim` runs and from a first whole run on a clean clone, which failed for
-the reasons in the design notes (whole run after the rail and pixel changes). They are:
+so far come from `signoff sim` runs, from a first whole run on a clean clone, which failed for
+the reasons in the design notes (whole run after the rail and pixel changes), and from the benches
+that had finished in a second whole run when these lines were written. They are:
 
 | Row | Limit | Figure (worst) | Corner | Run and source | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -96,9 +97,9 @@ the reasons in the design notes (whole run after the rail and pixel changes). Th
 | Model against transistors, column gain | 2 % | 0.817 % | ff_hot | first whole run, model bench | met |
 | Strike recovery (stretch) | 500 ns | 472 ns, not measured at ff_hot | tt | first whole run, strike bench, extracted core | pending |
 | Linear range | 200 mV | 239.9 mV | ss_cold | signoff sim, inl bench, extracted core | met |
-| Pixel's own dark level over a frame (project) | 10 mV | 7.67 mV (kit photodiode 505 pA at 105 C) | ff_hot | signoff sim, pixel_frame bench, schematic | met |
-| Second frame after a wake, row reset in power-down (project) | 0.37 mV | 0.099 mV | ss_cold | signoff sim, wake_rows bench, extracted core | met |
-| Pixel below the well, row reset in power-down (project) | 0 mV | 1009 mV | ss_cold | signoff sim, wake_rows bench, extracted core | met |
+| Pixel's own dark level over a frame (project) | 10 mV | 7.89 mV (kit photodiode 505 pA at 105 C) | ff_hot | second whole run, pixel_frame bench, schematic | met |
+| Second frame after a wake, row reset in power-down (project) | 0.37 mV | 0.099 mV | ss_cold | second whole run, wake_rows bench, extracted core | met |
+| Pixel below the well, row reset in power-down (project) | 0 mV | 1000 mV | tt | second whole run, wake_rows bench, extracted core | met |
 
 The last whole run before these changes:
 
