@@ -3,8 +3,15 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
-PYTHON ?= python3
-PYTHON_EXE ?= python3
+# The checkout's own Python environment: a stock machine's system Python has none of the packages
+# and refuses pip. The system's python3 makes it, and every recipe, with the benches' post steps and
+# scripts that signoff starts, then finds the environment's python3 first on PATH.
+VENV := build/venv
+HOST_PYTHON := $(or $(shell command -v python3),python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PYTHON_EXE := $(CURDIR)/$(VENV)/bin/python3
+PYTHON_PACKAGES := pytest numpy klayout pyyaml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := soacol_pixel soacol_sink soacol_ota soacol_sc soacol_dac soacol_comp soacol_header
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -16,7 +23,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists layouts ctrl sim test pytest check-layout signoff pending crossings clean model-transfer model-trim flow datasheet-plots
 
-all: netlists layouts ctrl
+all: $(VENV)/.installed netlists layouts ctrl
+
+# Make the environment once; the stamp is written only after every package is in
+$(VENV)/.installed:
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q $(PYTHON_PACKAGES)
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -46,28 +59,28 @@ build/ctrl/soacol_ctrl_gates.json: rtl/soacol_ctrl.sv scripts/ctrl_synth.tcl
 	@mkdir -p build/ctrl
 	yosys -q -l build/ctrl/synth.log -c scripts/ctrl_synth.tcl
 
-build/ctrl/soacol_ctrl_cells.spice: build/ctrl/soacol_ctrl_gates.json scripts/ctrl_spice.py
+build/ctrl/soacol_ctrl_cells.spice: build/ctrl/soacol_ctrl_gates.json scripts/ctrl_spice.py | $(VENV)/.installed
 	$(PYTHON) scripts/ctrl_spice.py
 
 # Run the column bench at the typical corner
-sim: all
+sim: all $(VENV)/.installed
 	signoff sim signoff/soacol.toml column --corner tt
 
-pytest:
+pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
 # Measure LU.b and the wide-metal spacing on the drawn cells
-check-layout: layouts
+check-layout: layouts $(VENV)/.installed
 	$(PYTHON_EXE) scripts/check_rules.py $(LAYOUTS)
 
-signoff: all
+signoff: all $(VENV)/.installed
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # The whole check: build, unit tests, layout rules, sign-off of each configuration, open items
-test: all pytest check-layout
+test: all pytest check-layout $(VENV)/.installed
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config | tee build/signoff_$$name.log || status=$$?; \
@@ -80,20 +93,20 @@ clean:
 	rm -rf build
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
-crossings: all
+crossings: all $(VENV)/.installed
 	$(PYTHON) scripts/crossings.py
 
 # Place and route the controller with the stock flow, then time it at slow and fast
-flow:
+flow: $(VENV)/.installed
 	$(PYTHON) flow/run.py
 
 # Record the model's transfer and its trim over 1,000 columns, from a model bench run at tt, outside CI
-model-transfer: all
+model-transfer: all $(VENV)/.installed
 	$(PYTHON) scripts/model_records.py transfer
 
-model-trim: all
+model-trim: all $(VENV)/.installed
 	$(PYTHON) scripts/model_records.py trim
 
 # Simulate afresh and draw the datasheet's plots into doc/, outside CI
-datasheet-plots: all
+datasheet-plots: all $(VENV)/.installed
 	$(PYTHON) scripts/datasheet_plots.py

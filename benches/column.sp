@@ -11,6 +11,7 @@ rsense sense 0 1meg
 vref_src vref_drive 0 0.75
 rref vref_drive vref 50
 .include iref.inc
+.include reset_level.inc
 
 * pd falls at 1 us, the clock runs throughout
 vpd pd_drive 0 pwl 0 {vdd} 1u {vdd} 1.001u 0
@@ -32,23 +33,21 @@ rphi2 phi2_drive phi2 200
 
 * photodiode, lit during the integration that row 2 reads
 .include photodiode.inc
-iphoto pix 0 pwl 0 0 6.32u 0 6.33u 1.8n 9.49u 1.8n 9.5u 0
+iphoto pix 0 pwl 0 0 6.32u 0 6.33u 5.57n 9.49u 5.57n 9.5u 0
 
 * 255 unselected rows and the next stage
 xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
 xrows_select col vss rows vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
 xload out vss cap_cmim w=25.8u l=25.8u m=1
 
-xcolumn vdd vss iref vref pd clk rst_n sel phi1 phi2 pix col out ready soacol_column
+xcolumn vdd vss iref vref vrst vwell pd clk rst_n sel phi1 phi2 pix col out ready soacol_column
 iunbalance out vss dc 0
 
 * Limit the step to 1 ns and raise gmin to 10 pS, which keeps the comparator's regeneration from
 * stopping ngspice ('timestep too small') at ss, -40 C and 1.32 V.
-* Set chgtol to 0.1 fC, below the charge that a kit cell's inner node swings, so that the step
-* control follows every cell's switching. With the default 10 fC one step spanned the controller's
-* clock gate switching at sf, -40 C and 1.32 V, Newton diverged into NaN inside the PSP model, and
-* every shorter retry restarted from that NaN.
-.option gmin=1e-11 chgtol=1e-16
+* The sf crossing (sf, -40 C, 1.32 V) also needs chgtol=1e-16, which doubles a run, so
+* crossings/soacol_crossings.toml sets it and sign-off runs with the default.
+.option gmin=1e-11
 .tran 2n 16.5u 0 1n
 .save v(out) v(pix) v(vref) v(ready) v(pd) v(xcolumn.done) v(xcolumn.cal) v(xcolumn.strobe) v(xcolumn.trim0) v(xcolumn.trim1) v(xcolumn.trim2) v(xcolumn.trim3) v(xcolumn.trim4) v(col) v(iref) v(xcolumn.xamp.xota.vbp) v(xcolumn.xamp.xota.vcp) v(xcolumn.xamp.xota.vcn) v(xcolumn.xamp.xdac.vbd)
 

@@ -26,8 +26,9 @@ vline line_drive 0 pulse {vdd} 0 3.8u 2n 2n 0.2u 4u
 xline amp_line line_drive vdd vss sg13g2_buf_1
 
 * column line as the pixel drives it: the follower's output resistance and the line's capacitance
-* The line steps from the signal level to the reset level, 200 mV at the pixel times the follower's 0.82.
-vline_level level 0 pwl 0 {vdd-0.815} 1.4u {vdd-0.815} 1.42u {vdd-0.65}
+* The line steps from the signal level to the reset level, 200 mV at the pixel times the follower's 0.82,
+* at the levels that the 0.95 V reset level gives.
+vline_level level 0 pwl 0 0.285 1.4u 0.285 1.42u 0.45
 xfollower level col vss rppd w=1e-6 l=15.4e-6 m=1 b=0
 xline_cap col vss cap_cmim w=36.5u l=36.5u m=1
 

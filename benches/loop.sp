@@ -7,14 +7,15 @@ vss vss 0 0
 vref_src vref_drive 0 0.75
 rref vref_drive vref 50
 .include iref.inc
+.include reset_level.inc
 vpd pd 0 0
 vpd_n pd_n 0 {vdd}
 vhigh high 0 {vdd}
 
 * pixel at mid range drives the line
-vpix pix_drive 0 {vdd-0.1}
+vpix pix_drive 0 {vrst_level-0.05}
 rpix pix_drive pix 1k
-xpix vdd vrst pix high high col vss soacol_pixel
+xpix vdd vrst vwell pix high high col vss soacol_pixel
 xsink vdd iref vbn vrst pd pd_n col vss soacol_sink
 
 * amplifier from its leaves, loop broken at the OTA output

@@ -116,18 +116,18 @@ def capacitors(text):
 
 
 def rail_units(text):
-    """Units of cap_cmim between vrst and vdd in soacol_sink, each of the load's size."""
+    """Units of cap_cmim between vrst and vss in soacol_sink, each of the load's size."""
     count = 0
     for words in subcircuit(text, "soacol_sink"):
         if words[0].lower().startswith("x") and len(words) > 3 and words[3].lower() == "cap_cmim":
-            if frozenset(word.lower() for word in words[1:3]) != frozenset({"vrst", "vdd"}):
+            if frozenset(word.lower() for word in words[1:3]) != frozenset({"vrst", "vss"}):
                 continue
             values = parameters(words[4:])
             if (number(values["w"]), number(values["l"])) != (LOAD_SIZE, LOAD_SIZE):
                 raise ValueError(f"a rail capacitor of soacol_sink is not {LOAD_SIZE * 1e6:g} um square")
             count += int(number(values.get("m", "1")))
     if not count:
-        raise ValueError("soacol_sink has no cap_cmim between vrst and vdd")
+        raise ValueError("soacol_sink has no cap_cmim between vrst and vss")
     return count
 
 
@@ -202,17 +202,18 @@ def follower_deck(env, capacitor, dosed_leak, dosed_gate):
         f"vdd vdd 0 {vdd}",
         "vss vss 0 0",
         f".include {sar.ROOT}/benches/iref.inc",
+        f".include {sar.ROOT}/benches/reset_level.inc",
         "vpd pd 0 0",
         "xpd_n pd_n pd vdd vss sg13g2_inv_1",
         f"vrst_n rst_n 0 {vdd}",
         f"vsel sel 0 {vdd}",
         "",
         "* pixel level through 1 Meg, probed by an ac current",
-        f"vpix pix_drive 0 {vdd - 0.2}",
+        "vpix pix_drive 0 {vrst_level-0.05}",
         "rpix pix_drive pix 1meg",
         "iprobe 0 pix dc 0 ac 1",
         f".include {sar.ROOT}/benches/photodiode.inc",
-        "xpixel vdd vrst pix rst_n sel col vss soacol_pixel",
+        "xpixel vdd vrst vwell pix rst_n sel col vss soacol_pixel",
         "xsink vdd iref vbn vrst pd pd_n col vss soacol_sink",
         "",
         "* 255 unselected rows, and their leakage under the dose set",
@@ -295,14 +296,15 @@ def amplifier_circuit(env, feedback):
         f"vref_src vref_drive 0 dc {VREF:g} ac 1",
         "rref vref_drive vref 50",
         f".include {sar.ROOT}/benches/iref.inc",
+        f".include {sar.ROOT}/benches/reset_level.inc",
         "vpd pd 0 0",
         "xpd_n pd_n pd vdd vss sg13g2_inv_1",
         "",
         "* bias from the pixel and sink at mid range",
-        f"vpix pix_drive 0 {vdd - 0.2}",
+        "vpix pix_drive 0 {vrst_level-0.05}",
         "rpix pix_drive pix 1k",
         f"vhigh high 0 {vdd}",
-        "xpixel vdd vrst pix high high col vss soacol_pixel",
+        "xpixel vdd vrst vwell pix high high col vss soacol_pixel",
         "xsink vdd iref vbn vrst pd pd_n col vss soacol_sink",
         "",
         f"* trim code {sar.MIDSCALE}",

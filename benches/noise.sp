@@ -9,20 +9,21 @@ vss vss 0 0
 vref_src vref_drive 0 0.75
 rref vref_drive vref 50
 .include iref.inc
+.include reset_level.inc
 vpd pd 0 0
 vpd_n pd_n 0 {vdd}
 vhigh high 0 {vdd}
 
 * pixel held by a noiseless source, so the photodiode's reset noise stays out
-vpix_src pix_drive 0 {vdd-0.1} ac 1
+vpix_src pix_drive 0 {vrst_level-0.05} ac 1
 rpix pix_drive pix 1k noisy=0
-xpixel vdd vrst pix high high col vss soacol_pixel
+xpixel vdd vrst vwell pix high high col vss soacol_pixel
 xsink vdd iref vbn vrst pd pd_n col vss soacol_sink
 xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
 xrows_select col vss rows vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
 
 * a pixel of another column in reset on the rail, with its photodiode's charge
-xpixel_reset vdd vrst pix_reset vss vss line_other vss soacol_pixel
+xpixel_reset vdd vrst vwell pix_reset vss vss line_other vss soacol_pixel
 cpd_reset pix_reset vss q='48f*0.7/0.5*(pow(1+v(pix_reset,vss)/0.7,0.5)-1)'
 rline_other line_other vss 1meg noisy=0
 irail_probe vss vrst dc 0 ac 0
@@ -71,7 +72,7 @@ let gain = abs(v(out)/v(pix))
 set gain_value = $&gain
 
 * rail noise, which every pixel reset freezes on pix
-* The rail's pole (about 300 kHz) lies far below the reset device's bandwidth, so pix follows vrst
+* The pin's pole (about 1.2 MHz) lies far below the reset device's bandwidth, so pix follows vrst
 * during a reset. The reset device's own noise is the photodiode's reset noise, which the row
 * leaves out, so the rail is read at vrst. A row's signal and reset levels come from resets a frame
 * (1.024 ms) apart: above about 1 kHz the two samples of the rail are uncorrelated and add in power,

@@ -1,5 +1,6 @@
 * Soacol pixel dark over a frame
 .include iref.inc
+.include reset_level.inc
 .include photodiode.inc
 
 * The configuration's rshunt of 1e12 would put about 1 pA on pix, as much as the pixel's own
@@ -13,14 +14,16 @@ vpd pd 0 0
 xpd_n pd_n pd vdd vss sg13g2_inv_1
 
 * row driver: the row read, a frame of 256 rows of 4 us unselected, then the next read
-* The pixel starts in reset, which stands in for the frame before.
-vsel sel_drive 0 pwl 0 0 50n 0 52n {vdd} 3.95u {vdd} 3.952u 0 1024.05u 0 1024.052u {vdd} 1025.4u {vdd}
+* The pixel starts in reset, which stands in for the frame before. Every edge of rst_n and sel
+* takes the time edge, which the datasheet allows from 2 to 100 ns.
+.param edge=2n
+vsel sel_drive 0 pwl 0 0 50n 0 {50n+edge} {vdd} 3.85u {vdd} {3.85u+edge} 0 1024.05u 0 {1024.05u+edge} {vdd} 1025.4u {vdd}
 rsel sel_drive sel 200
-vreset reset_drive 0 pwl 0 0 1.9u 0 1.902u {vdd}
+vreset reset_drive 0 pwl 0 0 1.8u 0 {1.8u+edge} {vdd}
 rreset reset_drive rst_n 200
 
 * pixel, sink and the 255 unselected rows of the column line
-xpixel vdd vrst pix rst_n sel col vss soacol_pixel
+xpixel vdd vrst vwell pix rst_n sel col vss soacol_pixel
 xsink vdd iref vbn vrst pd pd_n col vss soacol_sink
 xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
 xrows_select col vss rows vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
@@ -39,15 +42,16 @@ run
 * pixel's own dark signal, from just after the select edge to just before the next read
 meas tran pix_after find v(pix) at=4.2u
 meas tran pix_before find v(pix) at=1024u
-meas tran reset_level find v(pix) at=3.9u
+meas tran reset_level find v(pix) at=3.8u
 meas tran signal_level find v(pix) at=1025.24u
-meas tran rail find v(vrst) at=3.9u
+meas tran rail find v(vrst) at=3.8u
 let frame_dark_mv = 1000*abs(pix_after - pix_before)
 let read_dark_mv = 1000*(reset_level - signal_level)
 let kick_mv = 1000*(pix_after - rail)
 print frame_dark_mv read_dark_mv kick_mv
 
-* photodiode dark current at the reset level, at this run's temperature and at 105 C
+* photodiode dark current at the reset level, at this run's temperature and at 105 C, and the
+* change that it would make over a frame on the pixel node's 70 fF
 let level = rail
 alter vdark dc = level
 op
@@ -56,6 +60,6 @@ print photodiode_dark_run_pa
 option temp=105
 op
 let photodiode_dark_pa = -1e12*i(vdark)
-let photodiode_frame_mv = 1000*photodiode_dark_pa*1e-12*1024e-6/30e-15
+let photodiode_frame_mv = 1000*photodiode_dark_pa*1e-12*1024e-6/70e-15
 print photodiode_dark_pa photodiode_frame_mv
 .endc

@@ -2,11 +2,14 @@
 .include ../spice/soacol_amp.spice
 
 * supplies and references
-vdd vdd 0 {vdd}
+* vdd steps by supply_step at 4.5 us, between row 0's read and row 1's signal sample
+.param supply_step=0
+vdd vdd 0 pwl 0 {vdd} 4.5u {vdd} 4.52u {vdd+supply_step}
 vss vss 0 0
 vref_src vref_drive 0 0.75
 rref vref_drive vref 50
 .include iref.inc
+.include reset_level.inc
 vpd pd 0 0
 xpd_n pd_n pd vdd vss sg13g2_inv_1
 
@@ -34,7 +37,7 @@ vsel sel 0 {vdd}
 
 * pixel with its photodiode, sink, 255 unselected rows
 .include photodiode.inc
-xpixel vdd vrst pix rst_n sel col vss soacol_pixel
+xpixel vdd vrst vwell pix rst_n sel col vss soacol_pixel
 xsink vdd iref vbn vrst pd pd_n col vss soacol_sink
 xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
 xrows_select col vss rows vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255

@@ -13,7 +13,8 @@ STEP_NS = {"preset": 200, "integrate": 200, "strobe": 100}
 LIT_STEP = 0.15
 ROWS = 255
 PHOTODIODE = f".include {ROOT}/benches/photodiode.inc"
-PHOTODIODE_F = 30e-15
+# pixel node at the reset level: photodiode, Cpix and the follower's gate
+PIXEL_F = 93e-15
 # Column gain for a one-row readout, from the function rows (1.74 to 1.82 over the corners)
 NOMINAL_GAIN = 1.78
 # The dose bench writes the amplifier level under the dose set beside its dosed netlist
@@ -44,6 +45,7 @@ vss vss 0 0
 vref_src vref_drive 0 0.75
 rref vref_drive vref 50
 .include {ROOT}/benches/iref.inc
+.include {ROOT}/benches/reset_level.inc
 vpd pd 0 {pd}
 xpd_n pd_n pd vdd vss sg13g2_inv_1
 
@@ -51,7 +53,7 @@ xpd_n pd_n pd vdd vss sg13g2_inv_1
 {bits}
 
 * pixel, sink, 255 unselected rows
-xpixel vdd vrst pix rst_n sel col vss soacol_pixel
+xpixel vdd vrst vwell pix rst_n sel col vss soacol_pixel
 xsink vdd iref vbn vrst pd pd_n col vss soacol_sink
 xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
 xrows_select col rows_gate rows vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
@@ -112,9 +114,8 @@ def step_stimulus(vdd):
         driven("sel", f"{vdd}"),
         driven("rst_n", f"pwl 0 0 50n 0 51n {vdd}"),
         PHOTODIODE,
-        # Set chgtol to 0.1 fC, as the column bench does, because with the default 10 fC one step
-        # spanned the comparator's reset at the strobe's fall and ngspice stopped at vref (dose
-        # bench, tt sample 3)
+        # Set chgtol to 0.1 fC, because with the default 10 fC one step spanned the comparator's
+        # reset at the strobe's fall and ngspice stopped at vref (dose bench, tt sample 3)
         ".option chgtol=1e-16",
         f".tran 1n {strobe_end + 50}n",
         ".control\nrun",
@@ -133,7 +134,7 @@ def row_stimulus(vdd, rows):
         line += [f"{start}u {vdd}", f"{start + 3.8}u {vdd}", f"{start + 3.801}u 0", f"{start + 3.999}u 0"]
         reset += [f"{start + 0.101}u {vdd}", f"{start + 1.4}u {vdd}", f"{start + 1.401}u 0", f"{start + 1.9}u 0", f"{start + 1.901}u {vdd}", f"{start + 4.1}u {vdd}"]
     # light the first of two rows, LIT_STEP below the reset level, and stop before the signal sample
-    photo = LIT_STEP * PHOTODIODE_F / 0.95e-6 if rows > 1 else 0
+    photo = LIT_STEP * PIXEL_F / 0.95e-6 if rows > 1 else 0
     lines = [
         driven("cal", "0"), driven("preset", "0"), driven("strobe", "0"), driven("sel", f"{vdd}"),
         driven("reset", "pwl " + " ".join(phi1)),

@@ -2,7 +2,7 @@
 .include rows.inc
 
 * signal 200 mV below the reset level, sampled in phi1
-iphoto pix vss pwl 0 0 0.1u 0 0.11u 5.714e-09 1.15u 5.714e-09 1.16u 0
+iphoto pix vss pwl 0 0 0.1u 0 0.11u 1.768e-08 1.15u 1.768e-08 1.16u 0
 
 .tran 1n 4u
 .save v(out) v(pix)

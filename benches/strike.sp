@@ -2,7 +2,7 @@
 .include rows.inc
 
 * signal 100 mV below the reset level
-iphoto pix vss pwl 0 0 0.1u 0 0.11u 2.857e-09 1.15u 2.857e-09 1.16u 0
+iphoto pix vss pwl 0 0 0.1u 0 0.11u 8.836e-09 1.15u 8.836e-09 1.16u 0
 
 * 2 mA peak double exponential, 10 ps and 200 ps, pulled from vbn in the amplify phase
 istrike vbn 0 exp 0 2.466m 2.6u 10p 2.6u 200p

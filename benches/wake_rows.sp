@@ -11,6 +11,7 @@ rsense sense 0 1meg
 vref_src vref_drive 0 0.75
 rref vref_drive vref 50
 .include iref.inc
+.include reset_level.inc
 
 * pd falls at 1 us, the clock runs throughout
 vpd pd_drive 0 pwl 0 {vdd} 1u {vdd} 1.001u 0
@@ -42,14 +43,14 @@ xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
 xrows_select col vss rows vss sg13_lv_nmos w=24u l=0.5u ng=4 m=255
 xload out vss cap_cmim w=25.8u l=25.8u m=1
 
-xcolumn vdd vss iref vref pd clk rst_n sel phi1 phi2 pix col out ready soacol_column
+xcolumn vdd vss iref vref vrst vwell pd clk rst_n sel phi1 phi2 pix col out ready soacol_column
 iunbalance out vss dc 0
 
 * Limit the step to 1 ns and raise gmin to 10 pS, which keeps the comparator's regeneration from
 * stopping ngspice ('timestep too small') at ss, -40 C and 1.32 V.
 .option gmin=1e-11
 .tran 2n 20.5u 0 1n
-.save v(out) v(pix) v(vref) v(ready) v(pd) v(vdd) v(xcolumn.vrst) v(col)
+.save v(out) v(pix) v(vref) v(ready) v(pd) v(vwell) v(vrst) v(col)
 
 .control
 * unbalance the amplifier by 0.35 uA drawn from out, as the column bench does
@@ -57,12 +58,12 @@ let offset = 0.35e-6*(2*(@vsense[dc] gt 1.1) - 1)
 alter iunbalance dc = $&offset
 run
 
-* pixel below the well in power-down, and its level when the wake starts
-let below = v(vdd) - v(pix)
+* pixel below its reset device's n-well in power-down, and its level when the wake starts
+let below = v(vwell) - v(pix)
 meas tran pd_margin_v min below from=0 to=1u
 meas tran pix_pd find v(pix) at=1u
 meas tran ready_us when v(ready)=0.6 rise=1
-meas tran rail_wake find v(xcolumn.vrst) at=9.72u
+meas tran rail_wake find v(vrst) at=9.72u
 
 * first read after ready, whose signal level comes from the reset in power-down
 meas tran first_amplified find v(out) at=12.11u

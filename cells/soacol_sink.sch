@@ -75,7 +75,6 @@ N 1360 90 1360 120 {}
 N 1320 120 1360 120 {}
 N 1360 120 1360 320 {}
 N 1320 150 1320 320 {}
-N 1600 -180 1800 -180 {}
 N 20 -100 360 -100 {}
 N 360 -100 640 -100 {}
 N 640 -100 1000 -100 {}
@@ -84,7 +83,6 @@ N 1080 -100 1280 -100 {}
 N 1080 -100 1080 -200 {}
 N 1080 -200 1140 -200 {}
 N -240 -460 1600 -460 {}
-N 1600 -460 1800 -460 {}
 N -240 320 -20 320 {}
 N -20 320 360 320 {}
 N 360 320 640 320 {}
@@ -92,64 +90,35 @@ N 640 320 1040 320 {}
 N 1040 320 1080 320 {}
 N 1080 320 1320 320 {}
 N 1320 320 1360 320 {}
-N 1360 320 1600 320 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -400 0 0 {name=Mtop l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1560 -400 0 0 {name=l_Mtop_G sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1600 -400 0 1 {name=l_Mtop_B sig_type=std_logic lab=vdd}
-T {opens the divider in power-down.
-About 0.3 kOhm on, 2.7 % of the top arm} 1620 -440 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1600 -300 0 0 {name=Rtop w=1e-6 l=8.82e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
-T {12 kOhm over 84 kOhm sets vrst at 7/8 of vdd,
-150 mV below vdd at 1.2 V. Both arms are rhigh,
-so the ratio holds over temperature and process,
-and the rail carries no copy of the reference's noise.
-12.5 uA gives a 53 ns time constant with 5 pF,
-so the dip of a pixel reset from a low level
-has recovered to 0.1 mV by the end of rst_n} 1620 -320 0 0 0.2 0.2 {layer=8}
-C {lab_wire.sym} 1600 -360 0 0 {name=l_top sig_type=std_logic lab=top}
-C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=Rbottom w=1e-6 l=61.76e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1780 60 0 0 {name=Mpark l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1760 60 0 0 {name=l_Mpark_G sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1800 60 0 1 {name=l_Mpark_B sig_type=std_logic lab=vss}
-T {parks vrst at vss in power-down, so a row
-reset then leaves pix far below the well} 1830 80 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1920 -300 2 0 {name=Crail1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2040 -300 2 0 {name=Crail2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2160 -300 2 0 {name=Crail3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2280 -300 2 0 {name=Crail4 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2400 -300 2 0 {name=Crail5 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {5 pF of MIM. Each reset freezes the rail's
-kT/C on pix, which a frame later is no longer
-correlated, 35 uV at 105 C. A MOS capacitor with
-1.2 V across it leaks 1.2 uA at ff_hot} 1940 -420 0 0 0.2 0.2 {layer=8}
 C {iopin.sym} 2520 -180 0 0 {name=p4 lab=vrst}
-N 1600 -460 1600 -430 {}
-N 1600 -370 1600 -330 {}
-N 1600 -270 1600 -180 {}
-N 1600 -180 1600 -30 {}
-N 1600 30 1600 320 {}
-N 1600 -180 1800 -180 {}
-N 1800 -180 1800 30 {}
-N 1800 90 1800 320 {}
-N 1600 320 1800 320 {}
 N 1800 -180 1920 -180 {}
 N 1920 -180 2040 -180 {}
 N 2040 -180 2160 -180 {}
 N 2160 -180 2280 -180 {}
 N 2280 -180 2400 -180 {}
 N 2400 -180 2520 -180 {}
-N 1800 -460 1920 -460 {}
-N 1920 -460 2040 -460 {}
-N 2040 -460 2160 -460 {}
-N 2160 -460 2280 -460 {}
-N 2280 -460 2400 -460 {}
-N 1920 -330 1920 -460 {}
-N 2040 -330 2040 -460 {}
-N 2160 -330 2160 -460 {}
-N 2280 -330 2280 -460 {}
-N 2400 -330 2400 -460 {}
+N 1920 -330 1920 -400 {}
+N 2040 -330 2040 -400 {}
+N 2160 -330 2160 -400 {}
+N 2280 -330 2280 -400 {}
+N 2400 -330 2400 -400 {}
 N 1920 -270 1920 -180 {}
 N 2040 -270 2040 -180 {}
 N 2160 -270 2160 -180 {}
 N 2280 -270 2280 -180 {}
 N 2400 -270 2400 -180 {}
+N 1920 -400 2040 -400 {}
+N 2040 -400 2160 -400 {}
+N 2160 -400 2280 -400 {}
+N 2280 -400 2400 -400 {}
+C {lab_pin.sym} 1920 -400 0 0 {name=l_Crail_vss sig_type=std_logic lab=vss}
+T {5 pF of MIM to vss decouples the vrst pin in
+each column. With the pin's 100 Ohm over 256 columns
+it sets a 128 ns time constant, so the dip of a
+reset from a saturated pixel has recovered before
+rst_n rises. A MOS capacitor would leak at 105 C} 1940 -560 0 0 0.2 0.2 {layer=8}

@@ -10,8 +10,8 @@ comparator, so the offset drift that total dose causes is removed in the field.
 
 The pixel and the bias path are hardened by design. Only thin-oxide devices are used, every channel
 in the pixel and the bias mirrors is at least 0.5 um long, and no NMOS diffusion touches the
-integrating node: the pixel resets through a PMOS onto a rail at 7/8 of vdd. The trim DAC is
-PMOS, so it does not leak under dose.
+integrating node: the pixel resets through a PMOS onto the reset level vrst, a pin that the row's
+reference drives. The trim DAC is PMOS, so it does not leak under dose.
 
 Function
 --------
@@ -22,7 +22,7 @@ Function
      |     |     |                                      |    |
    +-v-----v-----v-+   col    +-------------------------v----v--------+   out
    | soacol_pixel  |---+----->| soacol_sc: Cs 1.1 pF, Cf 0.5 pF       |----+----> 1 pF
-   | PMOS reset    |   |      |   +-----------------------+           |    |
+   | PMOS to vrst  |   |      |   +-----------------------+           |    |
    | NMOS SF, sel  |   |      |   | soacol_ota            |<-fold_a/b-+    |
    +---------------+   |      |   | folded cascode        |  soacol_dac    |
      pix (PD)          |      +---+-----------------------+-----------+    |
@@ -45,11 +45,11 @@ less the loss to the OTA's finite gain), about 1.77.
    * - Block
      - Contents
    * - soacol_pixel
-     - PMOS reset (0.15/3 um) onto vrst, NMOS follower (2/0.5 um), NMOS select (24/0.5 um, 4 fingers),
-       2.1 fF MIM from sel to pix
+     - PMOS reset (0.15/0.5 um) onto vrst in an n-well on vwell, NMOS follower (2/0.5 um), NMOS
+       select (24/0.5 um, 4 fingers), 55 fF of MIM on pix, 1.5 fF of wiring from sel to pix
    * - soacol_sink
      - iref switch and diode, 24 uA sink (38.4/2 um), power-down cut device, MOS capacitance on vbn,
-       the vrst rail (rhigh divider with 5 pF of MIM, parked at vss in power-down)
+       5 pF of MIM from vrst to vss
    * - soacol_ota
      - single-ended folded cascode, NMOS input pair, trim inputs at the folding nodes
    * - soacol_sc
@@ -85,6 +85,14 @@ Ports
      - input
      - 0.75 V
      - amplifier reset level and comparator threshold
+   * - vrst
+     - input
+     - 0.95 V
+     - pixel reset level, shared by the row's columns
+   * - vwell
+     - input
+     - vrst + 30 mV
+     - n-well of the pixel's reset device, shared by the row's columns
    * - pd
      - input
      - CMOS, vdd
@@ -95,7 +103,7 @@ Ports
      - controller clock. It may keep running in power-down
    * - rst_n, sel
      - input
-     - CMOS, edges of 2 ns or slower
+     - CMOS, edges of 2 to 100 ns
      - pixel reset (active low) and row select
    * - phi1, phi2
      - input
@@ -103,7 +111,7 @@ Ports
      - amplifier reset with the signal sample, then amplify
    * - pix
      - inout
-     - vrst (7/8 of vdd) after reset, down to 0.25 V below it
+     - vrst after reset, down to 0.25 V below it
      - integrating node, where the photodiode is attached
    * - col
      - inout
@@ -117,6 +125,13 @@ Ports
      - output
      - CMOS, vdd
      - high from the first rising phi1 after the trim, when the column is released
+
+The row's reference drives vrst and vwell for every column of the row. Its output resistance must
+be at most 100 Ohm for 256 columns and its noise at most 20 nV/rtHz, and it must stay on in
+power-down. Each column adds 5 pF of MIM to vrst, so a pixel reset from a saturated level recovers
+with a time constant of about 128 ns. vwell carries only the junction current of the reset devices,
+a few pA a column. The reference's noise is frozen on pix at each reset and is the same in every
+column of a row, so it appears as row noise. The noise figure below counts it.
 
 Operating conditions
 --------------------

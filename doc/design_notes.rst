@@ -27,13 +27,13 @@ architecture, each for the reason given in its own note or here:
   Its output is the ready pin.
 - phi2 keeps Cs on the column line between the reset and the next stage's sample. Cs is off the
   line between rows.
-- The iref pin enters the reference diode through a PMOS switch that opens in power-down. The sink
-  cell also makes the pixel reset rail vrst.
-- The pixel's reset PMOS resets pix to vrst, 7/8 of vdd from a resistor divider in the sink, not to
-  vdd (pixel reset above the well, reset rail noise). The divider is parked at vss in power-down
-  (rows reset in power-down).
-- The pixel's reset PMOS is 0.15/3 um, and a 2.1 fF MIM from sel to pix takes back the follower's
-  kick when sel falls (dark level over a frame).
+- The iref pin enters the reference diode through a PMOS switch that opens in power-down.
+- The pixel's reset PMOS resets pix to vrst, not to vdd (pixel reset above the well). vrst and the
+  reset device's n-well bias vwell are pins of soacol_column, driven by the row's reference at 0.95
+  V and 30 mV above it, and the sink cell holds 5 pF of MIM from vrst to vss (reset level pins).
+- The pixel's reset PMOS is 0.15/0.5 um with its n-well on vwell, pix carries 55 fF of MIM to vss,
+  and 1.5 fF of wiring from sel to pix takes back the follower's kick when sel falls (a dark level
+  that holds at any edge).
 - The wake takes 2 synchroniser clocks, 9 bias clocks and 5 search steps of 5 clocks (2 preset,
   2 integrate, 1 strobe), so done comes 3.55 us after pd falls (wake at the worst row phase).
 - Only the clock gate, the pd inverter and the reset synchroniser stay on vdd in power-down. The
@@ -637,3 +637,107 @@ about 1.1 mV above its level before it (0.59709 V before, 0.59816 V at the end o
 strike bench, extracted core), so it never re-entered the 1 mV band. tt and ss_cold recovered in 472
 and 467 ns. The shift came with the 0.15/3 um reset device and the MIM from sel, and it has not been
 traced to its node yet, so the case stays in signoff/pending.
+
+Reset level that follows the supply
+-----------------------------------
+The rhigh divider made vrst 7/8 of vdd with its MIM to vdd. A row's signal and reset levels come
+from resets a frame apart, so a step of vdd between them entered the output at 1.77 mV per mV of
+supply, and 0.34 mV of supply change between frames used the whole 600 uV noise row. A regulator in
+every column cannot fix this within the power. It would need a time constant of about 100 ns on 5
+pF to recover a reset's dip, and the quietest such regulator in the 13.8 uA that 90 uW leaves puts
+at least 66 uV rms on vrst, a noise row of at least 587 uV (worked out, not simulated).
+
+vrst is now a pin of soacol_column, shared by the row of columns and driven by the chip's reference
+at 0.95 V. Each column keeps its 5 pF of MIM, now to vss, and the divider, its top switch and the
+park device are gone. The benches model one column's share of a reference with 100 Ohm of output
+resistance driving 256 columns as 0.95 V behind 25.6 kOhm (benches/reset_level.inc). That gives the
+same 128 ns time constant as the whole row, and the resistor's thermal noise stands for a reference
+noise of 20 nV/rtHz. The noise bench reads the pin's frozen noise at vrst as it read the divider's:
+34 uV rms at ff_hot, 86 uV at out, with a kT/C floor of 33.7 uV (noise bench, ``signoff sim``,
+extracted core). Because every column of a row shares the reference, its noise is the same in each
+column of a row, so it shows as row noise. The datasheet states the reference's resistance and noise.
+
+0.95 V is the level that the divider gave at ss_cold, so the column line and the linear range at
+1.08 V do not change. It also keeps the reset device off by at least 0.13 V of gate drive at 1.08 V,
+and by 0.37 V at 1.32 V, where the divider left 0.165 V.
+
+The supply bench steps vdd by 10 mV between row 0's read and row 1's signal sample, reads row 1
+against row 2, and takes the same rows without the step as the reference. The error is 0.54 to
+0.66 mV at out over the three corners, against the row's 2 mV (supply bench, ``signoff sim``,
+extracted core). What remains is the pixel's own coupling: pix moves by 0.31 to 0.39 mV through the
+follower's drain, rst_n's high level and the sel wiring.
+
+In power-down the pins stay driven by the row's reference, so a row reset in power-down resets to
+0.95 V, below the well, and draws only the charge of its reset. The power bench adds what the pins
+deliver to the supply current and to the active power.
+
+A dark level that holds at any edge
+-----------------------------------
+The 0.15/3 um reset device held a dark pixel over a frame only because its release kick was
+balanced against its channel and drain-junction leakage at 105 C, and only at the bench's 2 ns
+edge: 7.89 mV at 2 ns and 19.6 mV at 100 ns at ff_hot. The datasheet now bounds the rst_n and sel
+edges to 2 to 100 ns, and the pixel and pixel_frame benches run both ends at every corner.
+
+With vrst on a pin at 0.95 V, the drain junction of the reset device in an n-well on vdd has 0.37 V
+of reverse bias at 1.32 V, and the channel no longer pulls pix back. A dark pixel then rose by 45
+to 48 mV in a frame at ff_hot (pixel_frame bench, schematic pixel, bench-top variant with the pin
+and the old pixel). The currents into pix were probed in a standalone deck at ff, 105 C, with pix
+held at 0.96 V (bench-top):
+
+==========================================================  ========
+Source                                                      Current
+==========================================================  ========
+reset device's drain, n-well on vdd (1.32 V)                1.36 pA
+the same, n-well at 1.10 V                                  0.63 pA
+the same, n-well at 1.00 V                                  0.28 pA
+the same, n-well at 0.97 V                                  0.15 pA
+follower's gate, 2/0.5 um, drain at 1.32 V, unselected      0.39 pA
+the same, 1/0.5 um                                          0.20 pA
+==========================================================  ========
+
+The follower's gate current scales with its width and flows at every temperature, so a dark pixel
+on the 35 fF node would move 11 mV in a frame from it alone. The pixel therefore needs both a well
+bias that takes the reverse bias off the drain and more capacitance. The reset device's n-well now
+sits on a second pin, vwell, 30 mV above vrst, so pix stays below the well after every edge and the
+drain leaks little. A 6 um square MIM from pix to vss raises the node to 90.7 fF (model bench, tt),
+which lowers the conversion gain by a factor of about 2.5. It is placed over the follower and select
+devices. The reset device is 0.15/0.5 um, the shortest the pixel allows, for the smallest release
+kick.
+
+Without the 2.1 fF MIM from sel, the follower's kick when sel falls left pix 20 to 24 mV above vrst,
+and at 1.08 V and 105 C, where the off reset device still conducts, that kick relaxed by 20 to 23 mV
+in a frame (ff_hot_low). The smallest MIM is too large to take the kick back, so sel and pix run
+side by side on Metal2 for about 15 um, 1.5 fF, modelled as a wire capacitance. The kick is then
+within a few mV of zero at every corner, and the off reset device carries almost nothing. The
+variants, each run with the pins, at ff_hot and at the ff_hot_low crossing (1.08 V, 105 C), at 2 and
+100 ns edges (``signoff sim`` on a copy of the project, schematic pixel):
+
+===============================================================  ===============  ===============
+Variant                                                          ff_hot           ff_hot_low
+===============================================================  ===============  ===============
+0.15/3 um, n-well on vdd, 2.1 fF MIM from sel                    45.3, 47.7 mV
+0.15/3 um, n-well 100 mV above vrst, 2.1 fF MIM from sel         21.0, 24.3 mV
+0.15/0.5 um, n-well 100 mV above vrst, 2.1 fF MIM from sel       27.5, 28.5 mV
+0.15/0.5 um, n-well 20 mV above vrst, MIM, 5 um MIM on pix       9.5, 9.8 mV
+0.15/3 um, n-well 20 mV above vrst, MIM, 5 um MIM on pix         7.2, 8.0 mV
+0.15/0.5 um, well 50 mV above, 5 um MIM on pix, nothing from sel 6.5, 6.9 mV      23.3, 20.7 mV
+0.15/3 um, well 50 mV above, 5 um MIM on pix, nothing from sel   2.7, 3.7 mV      24.3, 18.3 mV
+0.15/0.5 um, well 50 mV above, 5 um MIM, 1.0 fF from sel         8.9, 9.2 mV      9.1, 6.5 mV
+0.15/0.5 um, well 50 mV above, 5 um MIM, 1.5 fF from sel         9.9, 10.2 mV     2.2, 0.4 mV
+0.15/0.5 um, well 20 mV above, 6 um MIM, 1.5 fF from sel         6.7, 7.0 mV      2.2, 0.1 mV
+0.15/0.5 um, well 30 mV above, 6 um MIM, 1.5 fF from sel (kept)  7.2, 7.5 mV      2.0, 0.02 mV
+0.15/0.5 um, well 30 mV above, 7 um MIM, 1.5 fF from sel         6.0, 6.2 mV      1.6, 0.0 mV
+===============================================================  ===============  ===============
+
+A well 20 mV above vrst leaks a little less but leaves pix only 16.4 mV below it at ff_hot, so the kept step is 30 mV, which leaves 26.4 mV (pixel bench, ``signoff sim`` on a copy). A well on vrst itself, with no step, would have no junction leakage, but the release kick leaves pix
+a few mV above it, so the pixel_well row, which measures against the well's own net, would fail.
+Over 20 mismatch samples at ff_hot the kept pixel gives 7.05 to 7.69 mV (sigma 0.13 mV), because
+the off reset device carries almost nothing and its threshold no longer sets the level (pixel_frame
+bench, ``signoff sim``). At the ten crossings it gives at most 6.97 mV (ff_wcs), and pix stays at
+least 23.3 mV below the well (ff_hot_low), at both edge ends (``make crossings``).
+
+The larger node scales every photocurrent of the benches by 3.09, so that the settle bench's full
+step stays 200 mV and the inl bench's steps stay 25 mV (the settle bench's step at tt was 161.7 mV
+with the 2.5 scaling of a first 5 um MIM). The kick at the release is smaller on the larger node, so
+settling from the reset's falling edge is 712.6 to 737.7 ns at the three corners, against 933 to 960
+ns with the 0.15/3 um device (settle bench, ``signoff sim``, extracted core).

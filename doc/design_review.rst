@@ -206,3 +206,80 @@ case needed a figure. The last column names the run that covers each repair.
      - .ci/run makes a virtual environment under build/ and runs the tests and the benches' scripts
        with it
      - the clean-clone run of .ci/run with the system Python first on PATH
+
+Review of the rail and pixel changes
+------------------------------------
+
+The column with the rhigh rail and the 0.15/3 um reset device was read again as netlists, benches
+and waveforms, and the plan's changes were checked against hand calculations and short pixel runs
+before the work started. The last column gives the runs that cover each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - The reset level was 7/8 of vdd with its MIM to vdd, so a 10 mV step of vdd between a row's
+       reset and its read moved out by 17.7 mV
+     - high
+     - vrst is a pin driven at 0.95 V by the row's reference, with 5 pF of MIM to vss in each column.
+       The pixel's own couplings remain, 0.54 to 0.66 mV at out for 10 mV
+     - supply bench at every corner (row supply_step, 2 mV for a 10 mV step)
+   * - The frame-long dark level rested on a release kick balanced against the reset device's
+       leakage at a 2 ns edge (19.6 mV at a 100 ns edge, ff_hot)
+     - high
+     - The reset device is 0.15/0.5 um with its n-well on vwell, 30 mV above vrst, pix carries 55 fF
+       of MIM, and 1.5 fF of wiring from sel takes back the select kick. The off reset device then
+       carries almost nothing, and the follower's gate current and the drain junction are budgeted
+       on the 90 fF node
+     - pixel_frame bench at 2 and 100 ns edges at every corner (row pixel_frame_dark) and over 20
+       samples at ff_hot (row pixel_frame_samples)
+   * - The strike row's miss at ff_hot was the pixel's own drift after the release, not the strike
+     - medium (stretch)
+     - Gone with the drift. The strike bench, as it stands, recovers in 484.6 ns at ff_hot
+     - strike bench at every corner
+   * - Settling missed 1000 ns at three 105 C crossings, because the release kick settled 500 ns
+       into the window
+     - high
+     - The smaller kick on the larger node. Settling is timed from the reset's falling edge, as
+       before
+     - settle bench at every corner (rows settling and settling_margin, 900 ns) and at every
+       crossing (``make crossings``)
+   * - The active power in the documents predated the divider's 12.5 uA
+     - low
+     - The divider is gone. The power bench adds what the vrst and vwell pins deliver
+     - power bench at tt (rows power_active and power_margin, 90 uW)
+   * - CI took 85 minutes of its 120
+     - medium
+     - The column bench's chgtol of 0.1 fC, which only the sf crossing needs, moved into the
+       crossings' configuration
+     - the CI log's time, given in the README
+   * - ``make sim`` and ``make test`` ran the posts and unit tests with the system Python
+     - low
+     - The Makefile makes build/venv and puts it first on PATH for every recipe, and .ci/run calls
+       ``make test`` alone
+     - ``make test`` in a clean clone through .ci/run
+   * - An n-well on a rail parked in power-down is forward-biased by the release kick and by rows
+       reset in power-down
+     - high
+     - The well is on its own pin, which stays driven in power-down like vrst. The pixel and
+       wake_rows benches measure the margin against v(vwell)
+     - pixel bench at both edge ends (row pixel_well), wake_rows bench (row pd_row_well)
+   * - A quiet rail alone leaves the pixel's couplings to vdd (about 1.65 mV at out with an ideal
+       rail)
+     - medium
+     - The larger node and the removal of the 2.1 fF MIM from sel cut them to 0.31 to 0.39 mV at
+       pix. The row allows 2 mV for a 10 mV step
+     - supply bench (row supply_step)
+   * - A regulator in each column cannot be both quiet and fast within the power
+     - medium
+     - None is built. The reset level is a pin, and the datasheet states the resistance and noise
+       of the reference that drives it. The noise bench counts its frozen noise
+     - noise bench at every corner (rows noise and noise_margin)
+   * - "Edges of 2 ns or slower" had no slow end to run
+     - low
+     - The datasheet allows rst_n and sel edges from 2 to 100 ns
+     - pixel and pixel_frame benches at both ends

@@ -15,9 +15,11 @@ CORNERS = ["ss_hot_low", "ff_hot_low", "ss_cold_high", "ff_cold_high", "ff_wcs",
            "sf_cold_high", "sf_hot_low", "fs_hot_low", "fs_cold_high"]
 
 # Bench, the block it stands for, and extra arguments
+EDGES = ["--at", "edge=2e-9,1e-7"]
 BENCHES = [
-    ("pixel", "pixel and reset rail", []),
-    ("pixel_frame", "pixel's dark level over a frame", []),
+    ("pixel", "pixel below its well", EDGES),
+    ("pixel_frame", "pixel's dark level over a frame", EDGES),
+    ("supply", "rows across a supply step", []),
     ("loop", "amplifier loop", []),
     ("settle", "amplifier settling", []),
     ("noise", "amplifier noise", []),
@@ -26,7 +28,8 @@ BENCHES = [
     ("column", "whole column with the controller", []),
 ]
 
-FIGURE = re.compile(r"^(\w+) (\w+): (.*)$")
+# A run at several values of a parameter prints one line for each, named after the corner
+FIGURE = re.compile(r"^(\w+) (\w+)( [\w.=+-]+)?: (.*)$")
 
 
 def run(bench, extra, corners):
@@ -37,11 +40,12 @@ def run(bench, extra, corners):
         command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", folder, "-j", "1", *extra]
         print(f"crossings: {bench} at {corner}", flush=True)
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        figures = None
+        found = []
         for line in done.stdout.splitlines():
             match = FIGURE.match(line)
             if match and match[1] == bench and match[2] == corner:
-                figures = match[3]
+                found.append(f"{match[3].strip()}: {match[4]}" if match[3] else match[4])
+        figures = "; ".join(found) or None
         if done.returncode or figures is None:
             lines = (done.stdout + done.stderr).strip().splitlines()
             causes = [line for line in lines if re.search(r"ngspice|error|no value|exited", line)]

@@ -1,6 +1,6 @@
 * Soacol column
 
-.subckt soacol_column vdd vss iref vref pd clk rst_n sel phi1 phi2 pix col out ready
+.subckt soacol_column vdd vss iref vref vrst vwell pd clk rst_n sel phi1 phi2 pix col out ready
 
 * controller supply
 xheader vdd vddc pd soacol_header
@@ -40,7 +40,7 @@ xclamp_line amp_line pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xclamp_ready ready pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * analog
-xpixel vdd vrst pix rst_n sel col vss soacol_pixel
+xpixel vdd vrst vwell pix rst_n sel col vss soacol_pixel
 xsink vdd iref vbn vrst pd pd_n col vss soacol_sink
 xamp vdd vss col vref out vbn amp_reset amp_cal amp_preset amp_line trim0 trim1 trim2 trim3 trim4 pd pd_n soacol_amp
 xcomp vdd vss out vref strobe comp soacol_comp

@@ -1,6 +1,8 @@
 * Soacol controller, co-simulation view
+* The bridges' thresholds and levels take the deck's global parameter vdd, the corner's supply.
+* The subcircuit has no vdd of its own, because a default would hide the global one.
 
-.subckt soacol_ctrl vddc vss clk rst_n comp cal preset strobe trim0 trim1 trim2 trim3 trim4 done run vdd=1.2
+.subckt soacol_ctrl vddc vss clk rst_n comp cal preset strobe trim0 trim1 trim2 trim3 trim4 done run
 
 * Input bridges
 * Use one threshold at half supply. A band between in_low and in_high makes the bridge emit

@@ -5,17 +5,17 @@ image sensors of nuclear-plant inspection cameras. It reads a 3T pixel through a
 sink and a double-sampling switched-capacitor amplifier, and drives the next stage's 1 pF. At every
 wake a SystemVerilog controller trims the amplifier's offset with a 5-bit PMOS current DAC against a
 StrongARM comparator, so offset drift from total dose is removed in the field. No NMOS diffusion
-touches the integrating node (the pixel reset is PMOS, onto a reset rail that the sink holds at
-7/8 of vdd with a resistor divider), and every bias mirror node carries MOS capacitance. The reset
-rail carries 5 pF of MIM instead, because a MOS capacitor with the full rail across its thin oxide
-leaks 1.2 uA at 105 C, and its divider is parked at vss in power-down.
+touches the integrating node: the pixel reset is PMOS, onto a reset level vrst that the row's
+reference drives on a pin, in an n-well on a second pin, vwell, 30 mV above it. Every bias mirror
+node carries MOS capacitance, and vrst carries 5 pF of MIM in each column, because a MOS capacitor
+there would leak at 105 C.
 
 ```
  vdd  rst_n  sel                                  phi1 phi2 (row timing)
   |     |     |                                      |    |
 +-v-----v-----v-+   col    +-------------------------v----v--------+   out
 | soacol_pixel  |---+----->| soacol_sc: Cs 1.1 pF, Cf 0.5 pF       |----+----> 1 pF
-| PMOS reset    |   |      |   +-----------------------+           |    |
+| PMOS to vrst  |   |      |   +-----------------------+           |    |
 | NMOS SF, sel  |   |      |   | soacol_ota            |<-fold_a/b-+    |
 +---------------+   |      |   | folded cascode        |  soacol_dac    |
   pix (PD model)    |      +---+-----------------------+-----------+    |
@@ -34,9 +34,11 @@ leaks 1.2 uA at 105 C, and its divider is parked at vss in power-down.
 | vdd, vss | supply | 1.2 V supply (1.08 to 1.32 V) and ground |
 | iref | input | 5 uA bias current from a source on vdd. A PMOS switch opens it in power-down, so no current enters then |
 | vref | input | 0.75 V, amplifier reset level and comparator threshold |
+| vrst | input | 0.95 V pixel reset level from the row's reference (at most 100 Ohm for 256 columns, 20 nV/rtHz), driven in power-down too |
+| vwell | input | vrst + 30 mV, n-well of the pixel's reset device, from the same reference; it carries only junction current |
 | pd | input | power-down, active high. It must be high while vdd ramps |
 | clk | input | controller clock, 10 MHz, may keep running in power-down |
-| rst_n, sel | input | pixel reset (active low) and row select |
+| rst_n, sel | input | pixel reset (active low) and row select, edges of 2 to 100 ns |
 | phi1, phi2 | input | amplifier reset with the signal sample, then amplify. Cs is on the line only while one of them is high |
 | pix | inout | integrating node, where the photodiode attaches |
 | col | inout | column line, where the other 255 rows of the column attach |
@@ -47,8 +49,8 @@ leaks 1.2 uA at 105 C, and its divider is parked at vss in power-down.
 
 A row takes 4 us: phi1 (1 us) resets the amplifier and samples the signal level on Cs, rst_n then
 pulses low for 0.5 us, and out falls from vref by 2.2 A_sf (V_reset - V_signal) during phi2. The
-pixel resets to an internal rail at 7/8 of vdd, so the edges of rst_n and sel leave pix below the
-well of its reset device. sel may stay high through the whole row. The row driver may keep running
+pixel resets to vrst, and the edges of rst_n and sel leave pix below vwell, the well of its reset
+device. sel may stay high through the whole row. The row driver may keep running
 in power-down, but the first frame after ready must be discarded: a row is valid once its previous
 reset came after ready, which is the first row of the second frame after ready.
 
