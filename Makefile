@@ -31,6 +31,11 @@ $(VENV)/.installed:
 	$(VENV)/bin/python3 -m pip install -q $(PYTHON_PACKAGES)
 	touch $@
 
+# The plots alone need matplotlib, so CI does not install it
+$(VENV)/.plots: $(VENV)/.installed
+	$(VENV)/bin/python3 -m pip install -q matplotlib
+	touch $@
+
 netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS)
@@ -80,11 +85,16 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # The whole check: build, unit tests, layout rules, sign-off of each configuration, open items
+# Run the drawn core's configuration beside the column's, whose mismatch benches take most of the
+# time, and print its log once both have ended. Each keeps its own folder under build/signoff.
 test: all pytest check-layout $(VENV)/.installed
-	@status=0; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config | tee build/signoff_$$name.log || status=$$?; \
-	  tail -n 1 build/signoff_$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	@echo "signoff: signoff/soacol_core.toml runs beside signoff/soacol.toml, its log follows at the end"; \
+	signoff run signoff/soacol_core.toml > build/signoff_soacol_core.log 2>&1 & core=$$!; \
+	signoff run signoff/soacol.toml | tee build/signoff_soacol.log; \
+	wait $$core; \
+	cat build/signoff_soacol_core.log; \
+	status=0; for name in soacol soacol_core; do \
+	  tail -n 1 build/signoff_$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || { echo "signoff: $$name did not pass"; status=1; }; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
@@ -108,5 +118,5 @@ model-trim: all $(VENV)/.installed
 	$(PYTHON) scripts/model_records.py trim
 
 # Simulate afresh and draw the datasheet's plots into doc/, outside CI
-datasheet-plots: all $(VENV)/.installed
+datasheet-plots: all $(VENV)/.installed $(VENV)/.plots
 	$(PYTHON) scripts/datasheet_plots.py

@@ -99,9 +99,13 @@ def main():
     dosed_netlist.write_text(dosed(pathlib.Path(plain).read_text()))
     (folder / sar.DOSED_AMPLIFIER).write_text(dosed((sar.ROOT / "spice/soacol_amp.spice").read_text()))
 
-    # Trim and read both columns in the same run
+    # Trim and read both columns in the same run. A mismatch sample serves the offset row alone, so
+    # it trims and reads only the dosed column, and the runs without mismatch give the gain shift.
+    columns = [("dosed", str(dosed_netlist), True)]
+    if not sar.mismatch(env):
+        columns.insert(0, ("undosed", plain, False))
     results = {}
-    for tag, netlist, dose in (("undosed", plain, False), ("dosed", str(dosed_netlist), True)):
+    for tag, netlist, dose in columns:
         code = sar.search(env, netlist, tag=f"{tag} ", dose=dose)
         results[tag] = sar.readout(env, netlist, code, rows=2, tag=tag, dose=dose)
         results[tag]["code"] = code
@@ -113,12 +117,13 @@ def main():
     margin = 1e3 * min(float(env["SIGNOFF_VDD"]) - line["line_max"], line["line_min"])
     print(f"dose: line {line['line_min']:.3f} V to {line['line_max']:.3f} V in power-down", file=sys.stderr)
 
-    shift = 100 * abs(results["dosed"]["gain"] / results["undosed"]["gain"] - 1)
     offset = sar.larger(results["dosed"]["reset_mv"], results["dosed"]["late_mv"])
     print(f"offset_mv = {abs(offset):.6g}")
-    print(f"gain_shift_pct = {shift:.6g}")
     print(f"line_margin_mv = {margin:.6g}")
-    print(f"code_shift = {results['dosed']['code'] - results['undosed']['code']}")
+    if "undosed" in results:
+        shift = 100 * abs(results["dosed"]["gain"] / results["undosed"]["gain"] - 1)
+        print(f"gain_shift_pct = {shift:.6g}")
+        print(f"code_shift = {results['dosed']['code'] - results['undosed']['code']}")
 
 
 if __name__ == "__main__":

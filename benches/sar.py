@@ -30,6 +30,12 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def mismatch(env):
+    """Whether this run is a mismatch sample, from the device libraries that its header loads."""
+    header = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
+    return re.search(r"(?mi)^\.lib\s+\S+\s+\w+_mismatch\s*$", header) is not None
+
+
 def circuit(netlist, vdd, code, stimulus, pd=0, dose=False):
     """The amplifier, comparator, pixel and sink, with the trim code on buffered bench sources."""
     amplifier = pathlib.Path(netlist).parent / DOSED_AMPLIFIER if dose else ROOT / "spice/soacol_amp.spice"
@@ -114,9 +120,6 @@ def step_stimulus(vdd):
         driven("sel", f"{vdd}"),
         driven("rst_n", f"pwl 0 0 50n 0 51n {vdd}"),
         PHOTODIODE,
-        # Set chgtol to 0.1 fC, because with the default 10 fC one step spanned the comparator's
-        # reset at the strobe's fall and ngspice stopped at vref (dose bench, tt sample 3)
-        ".option chgtol=1e-16",
         f".tran 1n {strobe_end + 50}n",
         ".control\nrun",
         f"meas tran decision find v(decision) at={strobe_end + 40}n",
@@ -165,6 +168,14 @@ def run_deck(env, name, text):
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+
+    # Run a deck that stopped on its step size again with chgtol at 0.1 fC. With the default 10 fC
+    # one step can span the comparator's reset at the strobe's fall (dose bench, tt sample 3), and
+    # the small charge floor makes a run about half as long again, so only the decks that need it
+    # pay for it.
+    if re.search(r"(?i)timestep too small", log) and "chgtol" not in text:
+        print(f"sar: {name} stopped on its step size, running it again with chgtol=1e-16", file=sys.stderr)
+        return run_deck(env, f"{name}_chgtol", text.replace("\n.control", "\n.option chgtol=1e-16\n.control", 1))
     if done.returncode or re.search(r"(?mi)^\s*error|timestep too small|failed", log):
         raise SystemExit(f"ngspice failed on {deck}; see {name}.log")
     return {match[1].lower(): float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s+=\s+([-+\d.eE]+)", log)}

@@ -195,6 +195,22 @@ A row takes 4 us. sel may stay high through the whole row.
 The column line's level follows the pixel through the follower, so out must be sampled by the next
 stage only after the settling time has passed since the end of rst_n.
 
+Pixel and dark level
+--------------------
+The pixel resets pix to vrst through a 0.15/0.5 um PMOS whose n-well sits on vwell, 30 mV above
+vrst, so pix stays below the well after every edge of rst_n and sel from 2 to 100 ns and in
+power-down. pix holds the photodiode's 30 fF, 55 fF of MIM and the follower's gate, 90.7 fF at the
+reset level (model bench, tt), so a photocurrent of 1 nA for 1 us moves pix by about 11 mV. About
+1.5 fF of wiring from sel to pix takes back the follower's kick when sel falls.
+
+A dark pixel's own level moves over a frame by the follower's gate current and the reset drain's
+junction, at most 7.47 mV over the three corners and both ends of the edge range, and at most
+7.69 mV over 20 mismatch samples at ff_hot (pixel_frame bench, schematic pixel, whole run). It does not rest on a balance of kicks, so it is
+about the same at every edge and varies little from pixel to pixel. Double sampling does not remove
+it, and the photodiode's own dark current comes on top. The kit's photodiode model leaks about 446
+pA at 105 C, which would move pix by several volts in a frame, so a photodiode of this size must
+leak far less than the model says for the pixel to be used at 105 C.
+
 Power-down and wake
 -------------------
 While pd is high the header is off, the controller's supply vddc floats low, one NMOS clamp holds
@@ -242,12 +258,13 @@ Production trim procedure
 The column trims itself at every wake, so there is no trim to program. You must follow these rules:
 
 1. Hold pd high while vdd ramps, and for at least one clock after vdd is within its range.
-2. Release pd with clk running. Keep iref and vref at their levels from the falling pd on.
+2. Release pd with clk running. Keep iref and vref at their levels from the falling pd on, and
+   vrst and vwell at theirs at all times.
 3. Wait for ready before you use the column's output, and discard the first frame after ready.
    A row is valid once its previous reset came after ready, so the first valid row is the first
-   row of the second frame after ready (the 257th row read, with 256 rows). In power-down the reset
-   rail is parked at vss, so a row reset then sits near 0.19 V and its first read after ready is
-   out of range. The row driver may keep running in power-down.
+   row of the second frame after ready (the 257th row read, with 256 rows). A row whose last reset
+   came in power-down reads up to 30 mV off at out in the first frame. The row driver may keep
+   running in power-down, and vrst and vwell must stay driven then.
 4. Cycle pd (high for at least 2 clocks, then low) to trim again. Do this at every power-up, and
    whenever the die temperature has moved by more than 60 C since the last wake, because a code
    found at one temperature holds the offset within 2 mV over a change of at least 60 C. Under dose

@@ -143,28 +143,25 @@ passives at -40 C and 1.08 V (ss_bcs). Four mix the devices: slow NMOS with fast
 passives at -40 C and 1.32 V (sf_cold_high) and at 105 C and 1.08 V (sf_hot_low), and fast NMOS
 with slow PMOS (fs) and bcs passives at 105 C and 1.08 V (fs_hot_low) and at -40 C and 1.32 V
 (fs_cold_high). The record, with every figure, is doc/crossings.csv (``make crossings``, extracted
-core). The pixel, pixel_frame, noise, settle and inl rows come from a run with the rhigh rail and
-the 0.15/3 um reset device. The loop, trim and column rows come from the runs before those two
-changes, and the column rows of the first six crossings also predate the column bench's chgtol. In
-short:
+core). The pixel, pixel_frame, supply and settle rows come from a run with the reset level pins and
+the 0.15/0.5 um reset device on the 90 fF node, with the crossings' charge tolerance of 0.1 fC. The
+noise, inl and loop rows come from the run with the rhigh rail and the 0.15/3 um reset device, and
+the trim and column rows from runs before that, so those five benches have not been run at the
+crossings with the present pixel. In short:
 
-- pixel: 100 to 124 mV below the well, dark drift at most 1.75 mV in 10 us (ss_bcs).
-- pixel over a frame: at most 3.2 mV at -40 C, but 11.1 to 13.1 mV at the 105 C crossings against
-  the row's 10 mV (ff_wcs, ss_hot_low, fs_hot_low, sf_hot_low). At ss, sf and fs at 105 C the
-  channel of the reset device is too weak to hold pix against its drain junction (dark level over a
-  frame). The cause at ff_wcs, where pix falls by 13.1 mV, has not been traced.
-- amplifier loop: phase margin 89.8 deg or more.
-- readout noise with the rail: at most 562 uV (fs_hot_low).
-- settling: 1081.5 ns at ss_hot_low, 1082.9 ns at sf_hot_low and 1040.6 ns at ff_wcs, against
-  1000 ns. The larger release kick of the 0.15/3 um reset device adds about 100 ns at every corner.
-- linearity: range 239 mV or more with INL at most 0.11 %.
-- trim without mismatch: 0.34 mV or less after trim (fs_hot_low).
-- whole column: gain 1.704 to 1.816, wake 9.49 to 9.69 us at the worst row phase, offset after the
-  wake at most 0.75 mV (ff_wcs).
+- pixel: 23.3 to 28.7 mV below the well at 2 and 100 ns edges (least at ff_hot_low).
+- pixel over a frame: at most 6.97 mV (ff_wcs) at 2 and 100 ns edges, against the row's 10 mV.
+- rows across a 10 mV supply step: 0.51 to 0.68 mV at out, against 2 mV.
+- settling: 650.9 to 847.6 ns (ss_hot_low), against 1000 ns.
+- amplifier loop, earlier run: phase margin 89.8 deg or more.
+- readout noise with the divider rail, earlier run: at most 562 uV (fs_hot_low).
+- linearity, earlier run: range 239 mV or more with INL at most 0.11 %.
+- trim without mismatch, earlier run: 0.34 mV or less after trim (fs_hot_low).
+- whole column, earlier run: gain 1.704 to 1.816, wake 9.49 to 9.69 us at the worst row phase,
+  offset after the wake at most 0.75 mV (ff_wcs).
 
-The misses of settling and of the frame row at these crossings stay in signoff/pending.
-
-The mixed crossings, from the same record:
+The mixed crossings, from the same record, before the reset level pins (the frame and settling rows
+of the present pixel are in the list above):
 
 ===================================  ============  ==========  ==========  ============
 Figure                               sf_cold_high  sf_hot_low  fs_hot_low  fs_cold_high
@@ -669,7 +666,12 @@ follower's drain, rst_n's high level and the sel wiring.
 
 In power-down the pins stay driven by the row's reference, so a row reset in power-down resets to
 0.95 V, below the well, and draws only the charge of its reset. The power bench adds what the pins
-deliver to the supply current and to the active power.
+deliver to the supply current and to the active power. The wake_rows bench resets its pixel in
+power-down with the row driver running: pix sits 8.9 to 10.2 mV below vwell there, the first read
+after ready is still 21 to 30 mV off at out, and the second read agrees with the third within 10 uV
+(wake_rows bench, ``signoff sim``, extracted core). The first frame after ready is therefore still
+discarded, as the datasheet says. signoff takes a figure that small for one printed in the wrong
+unit, so the bench lists second_error_mv as printed in mV.
 
 A dark level that holds at any edge
 -----------------------------------
@@ -741,3 +743,32 @@ step stays 200 mV and the inl bench's steps stay 25 mV (the settle bench's step 
 with the 2.5 scaling of a first 5 um MIM). The kick at the release is smaller on the larger node, so
 settling from the reset's falling edge is 712.6 to 737.7 ns at the three corners, against 933 to 960
 ns with the 0.15/3 um device (settle bench, ``signoff sim``, extracted core).
+
+Active power with the rail
+--------------------------
+The rhigh divider drew 12.5 uA, about 15 uW at tt, and the documents still gave 76.1 uW from the
+run before it. With the reset level on a pin the divider is gone, and the power bench adds what the
+vrst and vwell pins deliver to both of its figures. The active power is 73.3 uW at tt, and the
+pins deliver less than 0.1 nW of it. The power-down current is 0.530 uA at ff_hot (power bench,
+whole run on a248d70, extracted core).
+
+CI time
+-------
+The last landing's CI took 85 minutes of the 120 that a run may take. The column bench's chgtol of
+0.1 fC, which only the sf crossing needs, doubled its runs at every corner and in the comparator
+fault, so it moved into the crossings' configuration. A whole run of ``make test`` on a248d70 in
+the work tree then still spent 80.6 minutes in the column configuration's benches alone, with
+crossings running beside it for part of the time. Most of it was the dose bench: 63 runs of about
+5 minutes, each trimming and reading the column twice, undosed and dosed (38 minutes of the run's
+wall time), then the trim bench's 60 runs (17 minutes) and the drift bench's. Three changes followed:
+
+- A mismatch sample of the dose bench serves only the offset row, which needs the dosed column
+  alone, so it now trims and reads only that one. The three runs without mismatch still read both
+  columns for the gain shift.
+- The search decks no longer set chgtol at 0.1 fC, which made each about half as long again
+  (16.7 s against 11.2 s for one step deck, bench-top). A deck that stops on its step size is run
+  again with it, and the bench says so.
+- ``make test`` runs the drawn core's configuration beside the column's.
+- The swapped-comparator fault reran the wake row, three column runs of about 13 minutes that
+  signoff ran after every bench, and it now aims at a row of its own on the trim bench's run without
+  mismatch (offset_trimmed_nominal, 2 mV), a few minutes a corner.

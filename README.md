@@ -74,81 +74,73 @@ more than 60 C since the last wake.
 
 ## Results
 
-Every figure below is from the whole run of `make test` on commit 429b879, and a clean clone of
-abeed7f gave the same figures through `.ci/run` (the commits after 429b879 change only documents, the pending list,
-plots and the plot script). The run executes `signoff run` on both configurations at tt, ss_cold
-(ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). Both configurations ended with `SIGNOFF PASS`.
-The amplifier core (soacol_ota, soacol_sc, soacol_dac) is simulated from its extracted layout in
-every bench, and the pixel, sink, comparator, header and the always-on kit cells from their
-schematics, so each figure is marked extracted core. The model figures come from soacol/model.py
-with parameters from block simulations at the same corner. Rows below the line are the project's
-own.
-
-The table is from that run, before the reset rail became a divider, the reset device became
-0.15/3 um and the rows of power-down, frame and rail noise were added. The figures of those changes
-so far come from `signoff sim` runs, from a first whole run on a clean clone, which failed for
-the reasons in the design notes (whole run after the rail and pixel changes), and from the benches
-that had finished in a second whole run when these lines were written. They are:
-
-| Row | Limit | Figure (worst) | Corner | Run and source | Status |
-| --- | --- | --- | --- | --- | --- |
-| Readout noise with the reset rail counted | 600 uV | 569.9 uV | ff_hot | first whole run, noise bench, extracted core | met |
-| Readout noise, 10 % margin (project) | 540 uV | 569.9 uV | ff_hot | first whole run, noise bench, extracted core | pending |
-| Settling to 0.1 % into 1 pF | 1000 ns | 956.7 ns | ff_hot | first whole run, settle bench, extracted core | met |
-| Gain shift under dose | 1 % | 0.904 % | ss_cold | first whole run, dose bench, extracted core | met |
-| Model against transistors, column gain | 2 % | 0.817 % | ff_hot | first whole run, model bench | met |
-| Strike recovery (stretch) | 500 ns | 472 ns, not measured at ff_hot | tt | first whole run, strike bench, extracted core | pending |
-| Linear range | 200 mV | 239.9 mV | ss_cold | signoff sim, inl bench, extracted core | met |
-| Pixel's own dark level over a frame (project) | 10 mV | 7.89 mV (kit photodiode 505 pA at 105 C) | ff_hot | second whole run, pixel_frame bench, schematic | met |
-| Second frame after a wake, row reset in power-down (project) | 0.37 mV | 0.099 mV | ss_cold | second whole run, wake_rows bench, extracted core | met |
-| Pixel below the well, row reset in power-down (project) | 0 mV | 1000 mV | tt | second whole run, wake_rows bench, extracted core | met |
-
-The last whole run before these changes:
+Every figure below is from RUNNAME. The run executes `signoff run` on both configurations at tt,
+ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The amplifier core (soacol_ota,
+soacol_sc, soacol_dac) is simulated from its extracted layout in every bench, and the pixel, sink,
+comparator, header and the always-on kit cells from their schematics, so each figure is marked
+extracted core. The model figures come from soacol/model.py with parameters from block
+simulations at the same corner. VERDICT Rows below the line are the project's own.
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 | --- | --- | --- | --- | --- | --- |
 | Column gain, typical | 1.65 to 2.0 V/V | 1.773 | tt | column bench, extracted core | met |
-| Column gain, every corner | 1.55 to 2.05 V/V | 1.766 to 1.773 | all | column bench, extracted core | met |
-| Wake, power-down to the first settled row at the worst row phase | 10 us | 9.61 us | ff_hot | column bench, extracted core | met |
-| Phase margin, amplify phase | 60 deg | 89.5 deg | ff_hot | loop bench, extracted core | met |
-| Readout noise, .noise estimate plus kT/C | 600 uV | 563 uV | ff_hot | noise bench, extracted core | met |
-| Linear range (INL within 1 %) | 200 mV | 255 mV | ss_cold | inl bench, extracted core | met |
-| INL over 200 mV | 1 % | 0.044 % | ss_cold | inl bench, extracted core | met |
-| Offset after trim, 20 samples | 2 mV | 1.53 mV | ss_cold | trim bench, extracted core | met |
-| Offset before trim, 20 samples (reported) | none | 3.21 mV | | trim bench, extracted core | reported |
-| Settling to 0.1 % into 1 pF | 1000 ns | 861 ns | ff_hot | settle bench, extracted core | met |
-| Active power | 100 uW | 76.1 uW | tt | power bench, extracted core | met |
-| Power-down current | 1 uA | 0.606 uA | ff_hot | power bench, extracted core | met |
-| Offset after recalibration under dose, 20 samples | 2 mV | 1.19 mV | ss_cold | dose bench, extracted core | met |
-| Gain shift under dose | 1 % | 0.896 % | ss_cold | dose bench, extracted core | met |
-| Model against transistors, column gain | 2 % | 0.67 % | ff_hot | model bench, model and extracted core | met |
+| Column gain, every corner | 1.55 to 2.05 V/V | 1.763 to 1.773 | all | column bench, extracted core | met |
+| Wake, power-down to the first settled row at the worst row phase | 10 us | 9.47 us | ff_hot | column bench, extracted core | met |
+| Phase margin, amplify phase | 60 deg | 89.0 deg | ff_hot | loop bench, extracted core | met |
+| Readout noise, .noise estimate plus kT/C, reset level pin counted | 600 uV | 564.0 uV | ff_hot | noise bench, extracted core | met |
+| Linear range (INL within 1 %) | 200 mV | 285.1 mV | ss_cold | inl bench, extracted core | met |
+| INL over 200 mV | 1 % | 0.037 % | ss_cold | inl bench, extracted core | met |
+| Offset after trim, 20 samples | 2 mV | 0.882 mV | ss_cold | trim bench, extracted core | met |
+| Offset before trim, 20 samples (reported) | none | 5.71 mV | | trim bench, extracted core | reported |
+| Settling to 0.1 % into 1 pF | 1000 ns | 737.7 ns | ff_hot | settle bench, extracted core | met |
+| Active power, pins counted | 100 uW | 73.3 uW | tt | power bench, extracted core | met |
+| Power-down current, pins counted | 1 uA | 0.530 uA | ff_hot | power bench, extracted core | met |
+| Offset after recalibration under dose, 20 samples | 2 mV | 1.153 mV | ss_cold | dose bench, extracted core | met |
+| Gain shift under dose | 1 % | 0.912 % | ss_cold | dose bench, extracted core | met |
+| Model against transistors, column gain | 2 % | 0.574 % | ff_hot | model bench, model and extracted core | met |
+| Strike recovery (stretch) | 500 ns | 484.6 ns | ff_hot | strike bench, extracted core | met |
 | Fixed-pattern noise after trim, 256 model columns (stretch) | 0.5 mV | 0.415 mV | ff_hot | model bench, model | met |
-| Strike recovery (stretch) | 500 ns | 491 ns | ff_hot | strike bench, extracted core | met |
 | Controller testbench, failed checks | 0 | 0 | | logic bench, Icarus | met |
 | Controller outputs unknown after reset | 0 | 0 | | logic bench, Icarus | met |
 | Controller setup slack, slow and fast, 5 % derate | 0 ns | 78.3 ns | | flow bench, routed | met |
 | Controller hold slack, slow and fast, 5 % derate | 0 ns | 0.120 ns | | flow bench, routed | met |
 | Controller routing violations | 0 | 0 | | flow bench, routed | met |
-| Settling of the amplifier core alone into 1 pF | 1000 ns | 603 ns | ss_cold | settle bench of soacol_core, extracted | met |
-| Offset with the code trimmed at the other temperature limit, 20 samples | 2 mV | 1.56 mV | tt | drift bench, extracted core | met |
+| Settling of the amplifier core alone into 1 pF | 1000 ns | CORESETTLE | CORESETTLEAT | settle bench of soacol_core, extracted | met |
+| Offset with the code trimmed at the other temperature limit, 20 samples | 2 mV | 1.506 mV | tt | drift bench, extracted core | met |
 | Temperature change that a code found at 27 C tolerates, 20 samples | 60 C | 67 C (the whole range) | tt | drift bench, extracted core | met |
-| Wake at ss, -40 C and 1.32 V | 10 us | 9.58 us | ss_cold at 1.32 V | column bench, extracted core | met |
-| Pixel below the well after reset | 0 mV | 65.7 mV | ss_cold | pixel bench, schematic | met |
-| Dark pixel drift over 10 us | 5 mV | 3.60 mV | ff_hot | pixel bench, schematic | met |
+| Wake at ss, -40 C and 1.32 V | 10 us | 9.42 us | ss_cold at 1.32 V | column bench, extracted core | met |
+| Readout noise, 10 % margin | 540 uV | 564.0 uV | ff_hot | noise bench, extracted core | pending |
+| Pixel below its reset device's well after reset, 2 and 100 ns edges | 0 mV | 26.4 mV | ff_hot, 2 ns | pixel bench, schematic | met |
+| Dark pixel drift over 10 us, 2 and 100 ns edges | 5 mV | 0.64 mV | ss_cold, 100 ns | pixel bench, schematic | met |
+| Pixel's own dark level over a frame, 2 and 100 ns edges | 10 mV | 7.47 mV | ff_hot, 100 ns | pixel_frame bench, schematic | met |
+| The same over 20 mismatch samples, 2 and 100 ns edges | 10 mV | 7.69 mV | ff_hot, 100 ns | pixel_frame bench, schematic | met |
+| Pixel below its well while its row is reset in power-down | 0 mV | 8.9 mV | tt | wake_rows bench, extracted core | met |
+| Second frame after a wake, row reset in power-down | 0.37 mV | WAKEROWS | | wake_rows bench, extracted core | met |
+| Output error for a 10 mV step of vdd between a row's reset and read | 2 mV | 0.66 mV | ff_hot | supply bench, extracted core | met |
+| Settling, 10 % margin | 900 ns | 737.7 ns | ff_hot | settle bench, extracted core | met |
+| Active power, 10 % margin | 90 uW | 73.3 uW | tt | power bench, extracted core | met |
 
 The four planted faults (comparator inputs swapped, pixel follower drawn 5 um long, comparator sense
-inverted in the controller, a substrate tie of soacol_sc cut short in its layout) were each caught in that
-run by the row they aim at (wake, model_gain, logic_bench and DRC).
+inverted in the controller, a substrate tie of soacol_sc cut short in its layout) FAULTS by the row
+they aim at (wake, model_gain, logic_bench and DRC).
+
+At the ten crossings of the ranges (`make crossings`, outside CI) settling is 847.6 ns at most
+(ss_hot_low), the pixel's dark level over a frame 6.97 mV at most (ff_wcs), pix at least 23.3 mV
+below its well (ff_hot_low) and the supply-step error 0.68 mV at most (fs_cold_high). The loop,
+noise, inl, trim and column benches have not been run at the crossings since the reset level pins
+and the new pixel; their records in `doc/crossings.csv` are older.
+
+CITIME
 
 The active power is taken with the co-simulated controller, which draws no current once it has
 stopped, because the controller on transistors stops ngspice inside the column (see the design
-notes and `signoff/pending`). The datasheet, `doc/datasheet.rst`, gives the ports, the timing, the
-production trim procedure and the known limits, with plots. The wake figure is timed from the falling pd to the first released
-row whose output follows its pixel within 0.37 mV (0.1 % of the 370 mV span), and it is given only
-when the offset read after the wake is within 2 mV. The column bench unbalances the amplifier by
-0.35 uA drawn from out for that purpose. In the last run a code found at 27 C held within 2 mV from
--40 C to 105 C in every sample. The trim_tolerance row holds a change of at least 60 C, which is the
-condition for cycling pd that the timing section gives.
+notes and `signoff/pending`). Both power figures add what the vrst and vwell pins deliver, which is
+below 0.1 nW. The datasheet, `doc/datasheet.rst`, gives the ports, the timing, the reset level pins,
+the production trim procedure and the known limits. The wake figure is timed from the falling pd to
+the first released row whose output follows its pixel within 0.37 mV (0.1 % of the 370 mV span),
+and it is given only when the offset read after the wake is within 2 mV. The column bench
+unbalances the amplifier by 0.35 uA drawn from out for that purpose. The trim_tolerance row holds a
+change of at least 60 C, which is the condition for cycling pd that the timing section gives.
 
 ## Drawn core
 
@@ -174,8 +166,9 @@ configurations, and the pending list):
     make test
 
 Run each block's shortest bench at the crossings of the ranges that the three corners leave out
-(outside CI, two benches at a time, about three and a half hours, most of it the column bench). The
-record goes to `doc/crossings.csv`, and `--only` and `--corners` pick benches and crossings:
+(outside CI, two benches at a time, several hours, most of it the column bench, because the crossings
+set a charge tolerance of 0.1 fC that the sf crossing needs). The record goes to `doc/crossings.csv`,
+and `--only` and `--corners` pick benches and crossings:
 
     make crossings
     python3 scripts/crossings.py --only column --corners sf_cold_high
@@ -200,8 +193,11 @@ Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python module, OpenROAD w
 OpenROAD-flow-scripts under `FLOW_HOME`, and the IHP SG13G2 PDK under `PDK_ROOT`. The unit tests
 need pytest and numpy, and the datasheet's plots matplotlib. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Until the items in `signoff/pending` are closed the run ends with
-`SIGNOFF OPEN`. `.ci/run` installs the Python packages into a virtual environment under
-`build/venv`, because a stock machine's system Python refuses pip, and runs `make test` with it.
+`SIGNOFF OPEN`. The Makefile makes its own virtual environment under `build/venv` with the system's
+python3 and installs the Python packages into it, because a stock machine's system Python refuses
+pip. Every recipe, and every bench script that signoff starts, runs with it, so `make sim` and
+`make test` work in a fresh clone as they are (python3-venv must be installed). `.ci/run` installs
+make and python3-venv and calls `make test`.
 
 ## Layout of the project
 
