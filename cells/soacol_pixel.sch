@@ -7,7 +7,7 @@ E {}
 T {Soacol 3T pixel} -200 -420 0 0 0.5 0.5 {}
 C {iopin.sym} -200 -320 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -200 -240 0 1 {name=p2 lab=vrst}
-C {iopin.sym} -200 -200 0 1 {name=p8 lab=vwell}
+C {iopin.sym} -200 -280 0 1 {name=p8 lab=vwell}
 C {iopin.sym} -200 -60 0 1 {name=p3 lab=pix}
 C {ipin.sym} -200 -160 0 0 {name=p4 lab=rst_n}
 C {ipin.sym} -200 100 0 0 {name=p5 lab=sel}
@@ -28,8 +28,8 @@ N -200 -320 60 -320 {}
 N 60 -320 500 -320 {}
 N 500 -90 500 -320 {}
 N 20 -160 60 -160 {}
-N 60 -160 60 -200 {}
-N -200 -200 60 -200 {}
+N 60 -160 60 -280 {}
+N -200 -280 60 -280 {}
 N -200 -240 20 -240 {}
 N 20 -240 20 -190 {}
 N -200 -160 -20 -160 {}

@@ -166,8 +166,10 @@ Each block's shortest bench was also run at ten crossings of these ranges: ss an
 1.08 V, ss and ff at -40 C and 1.32 V, ff devices with wcs passives at 105 C and 1.32 V, ss
 devices with bcs passives at -40 C and 1.08 V, and the mixed corners sf (slow NMOS, fast PMOS, wcs
 passives) and fs (fast NMOS, slow PMOS, bcs passives), each at -40 C and 1.32 V and at 105 C and
-1.08 V (``make crossings``, record in doc/crossings.csv). The column works at all ten. The crossing
-of ss, -40 C and 1.32 V is kept as a row of its own (wake_cold_high).
+1.08 V (``make crossings``, record in doc/crossings.csv). The pixel, frame, supply-step and settling
+benches met their rows at all ten with the present pixel and reset level pins. The loop, noise, inl,
+trim and column benches last ran there before the reset level became a pin, and worked at all ten.
+The crossing of ss, -40 C and 1.32 V is kept as a row of its own (wake_cold_high).
 
 Row timing
 ----------
@@ -288,8 +290,7 @@ Results
 Every figure names the run that made it and says whether it comes from the model, the schematic
 or the extracted layout. "Extracted core" means that soacol_ota, soacol_sc and soacol_dac are
 simulated from their extracted layout and the other cells from their schematics. The figures are
-from the whole run of ``make test`` on commit 429b879 that the README names. Both
-configurations ended with ``SIGNOFF PASS``.
+from the clean-clone run of .ci/run on commit 2c2ae3b that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -307,82 +308,82 @@ configurations ended with ``SIGNOFF PASS``.
      - column bench, extracted core
    * - Column gain, every corner
      - 1.55 to 2.05 V/V
-     - 1.766 to 1.773
+     - 1.763 to 1.773
      - all
      - column bench, extracted core
    * - Power-down to the first settled row, worst row phase
      - 10 us
-     - 9.61 us
+     - 9.47 us
      - ff_hot
      - column bench, extracted core
    * - Power-down to the first settled row at ss, -40 C, 1.32 V
      - 10 us
-     - 9.58 us
+     - 9.42 us
      - ss_cold, 1.32 V
      - column bench, extracted core
    * - Phase margin, amplify phase
      - 60 deg
-     - 89.5 deg
+     - 89.0 deg
      - ff_hot
      - loop bench, extracted core
-   * - Readout noise (.noise estimate plus sampled kT/C), photodiode reset noise excluded
+   * - Readout noise (.noise estimate plus sampled kT/C), reset level pin counted, photodiode reset noise excluded
      - 600 uV
-     - 563 uV
+     - 564.0 uV
      - ff_hot
      - noise bench, extracted core
    * - Linear range, INL within 1 %
      - 200 mV
-     - 255 mV
+     - 285.1 mV
      - ss_cold
      - inl bench, extracted core
    * - INL over 200 mV
      - 1 %
-     - 0.044 %
+     - 0.037 %
      - ss_cold
      - inl bench, extracted core
    * - Input-referred offset after trim, 20 samples
      - 2 mV
-     - 1.53 mV
+     - 0.882 mV
      - ss_cold
      - trim bench, extracted core
    * - Input-referred offset before trim, 20 samples (reported)
      -
-     - 3.21 mV
+     - 5.71 mV
      - all
      - trim bench, extracted core
    * - Settling to 0.1 % into 1 pF
      - 1000 ns
-     - 861 ns
+     - 737.7 ns
      - ff_hot
      - settle bench, extracted core
    * - Settling of the core alone into 1 pF
      - 1000 ns
-     - 603 ns
+     - 639.8 ns
      - ss_cold
      - settle bench of soacol_core, extracted
-   * - Active power
+   * - Active power, pins counted
      - 100 uW
-     - 76.1 uW
+     - 73.3 uW
      - tt
      - power bench, extracted core, co-simulated controller
-   * - Power-down supply current, clk running
+   * - Power-down supply current, clk running, pins counted
      - 1 uA
-     - 0.606 uA
+     - 0.530 uA
      - ff_hot
      - power bench, extracted core, controller on transistors
    * - Offset after recalibration under the dose set, 20 samples
      - 2 mV
-     - 1.19 mV
+     - 1.153 mV
      - ss_cold
      - dose bench, extracted core
    * - Gain shift under the dose set
      - 1 %
-     - 0.896 %
+     - 0.912 %
      - ss_cold
      - dose bench, extracted core
    * - Offset with the code found at the other temperature limit, 20 samples
      - 2 mV
-     - 1.56 mV
+     - 1.506 mV
      - tt
      - drift bench, extracted core
    * - Temperature change that a code found at 27 C tolerates, 20 samples
@@ -392,22 +393,47 @@ configurations ended with ``SIGNOFF PASS``.
      - drift bench, extracted core
    * - Strike recovery to 1 mV (stretch)
      - 500 ns
-     - 491 ns
+     - 484.6 ns
      - ff_hot
      - strike bench, extracted core
-   * - Pixel below the reset device's well after reset
+   * - Output error for a 10 mV step of vdd between a row's reset and its read
+     - 2 mV
+     - 0.66 mV
+     - ff_hot
+     - supply bench, extracted core
+   * - Pixel below the reset device's well after reset, 2 and 100 ns edges
      - 0 mV
-     - 65.7 mV
-     - ss_cold
-     - pixel bench, schematic
-   * - Dark pixel drift over 10 us
-     - 5 mV
-     - 3.60 mV
+     - 26.4 mV
      - ff_hot
      - pixel bench, schematic
+   * - Dark pixel drift over 10 us, 2 and 100 ns edges
+     - 5 mV
+     - 0.64 mV
+     - ss_cold
+     - pixel bench, schematic
+   * - Dark pixel's own change over a frame, 2 and 100 ns edges
+     - 10 mV
+     - 7.47 mV
+     - ff_hot
+     - pixel_frame bench, schematic
+   * - The same, 20 mismatch samples
+     - 10 mV
+     - 7.69 mV
+     - ff_hot
+     - pixel_frame bench, schematic
+   * - Pixel below its well while its row is reset in power-down
+     - 0 mV
+     - 8.9 mV
+     - tt
+     - wake_rows bench, extracted core
+   * - Second read after a wake of a row reset in power-down, against the third
+     - 0.37 mV
+     - 0.0098 mV
+     - all
+     - wake_rows bench, extracted core
    * - Model against transistors, column gain
      - 2 %
-     - 0.67 %
+     - 0.574 %
      - ff_hot
      - model bench, model and extracted core
    * - Fixed-pattern noise after trim, 256 model columns (stretch)
@@ -463,13 +489,13 @@ model's column gain with one transistor run of a dark and a lit row.
      - 1.784
      - 1.785
    * - Column gain, transistors (dark and lit row)
-     - 1.781
-     - 1.786
-     - 1.773
+     - 1.784
+     - 1.788
+     - 1.775
    * - Difference
-     - 0.31 %
-     - 0.14 %
-     - 0.67 %
+     - 0.19 %
+     - 0.22 %
+     - 0.57 %
    * - Follower gain
      - 0.830
      - 0.829
@@ -495,13 +521,13 @@ model's column gain with one transistor run of a dark and a lit row.
      - 136 uV
      - 191 uV
    * - Photodiode reset noise at the output (not in the noise row)
-     - 631 uV
-     - 548 uV
-     - 717 uV
+     - 382 uV
+     - 326 uV
+     - 442 uV
    * - Gain shift under the dose set
-     - 0.52 %
-     - 0.64 %
-     - 0.47 %
+     - 0.60 %
+     - 0.65 %
+     - 0.55 %
 
 .. image:: plot_offset.png
    :alt: offset before and after trim over mismatch samples
@@ -511,7 +537,8 @@ offsets of the 20 samples lie within the model's 3 sigma. Records too long for C
 model (``make model-transfer`` and ``make model-trim``): doc/model_transfer.csv holds the transfer
 from dark to the end of the linear range, and doc/model_trim.csv the trim of 1,000 model columns.
 
-Both records were made at tt. The transfer is linear within 1 % over 330 mV of pixel swing, and
+Both records were made at tt, before the reset level became a pin and the pixel node grew, and
+have not been made again since. The transfer is linear within 1 % over 330 mV of pixel swing, and
 its INL over 200 mV is 0.047 %. Over 1,000 model columns the residual after trim is 0.413 mV rms
 with a mean of -0.32 mV, and the worst column is at -1.06 mV. The search used codes 7 to 25 and
 never reached an end of the range.
@@ -522,13 +549,14 @@ The dose set moves the thresholds of the pixel and OTA input devices by -30 mV w
 drain-source leakage each, of the mirror devices by -4 mV with 30 nA, and of every PMOS by +5 mV.
 The offset that these shifts leave is removed by the next wake. The leakage of the 255 unselected
 rows takes 7.65 uA from the follower's current, which moves the column gain.
-The trim removes the offset under the dose set to within 1.19 mV (dose bench, 20 samples, ss_cold),
-and the gain moves by 0.896 % at most (ss_cold), against 1 %. The model gives a shift of 0.47 to
-0.64 % from the follower's current alone.
+The trim removes the offset under the dose set to within 1.153 mV (dose bench, 20 samples, ss_cold),
+and the gain moves by 0.912 % at most (ss_cold), against 1 %. The model gives a shift of 0.55 to
+0.65 % from the follower's current alone.
 
 A 2 mA double-exponential strike (10 ps and 200 ps) on the bias node vbn during the amplify phase
 pulls vbn briefly below ground (to -0.17 V at ff_hot). The output returns to within 1 mV of its
-level 472 to 491 ns after the strike over the three corners (strike bench, extracted core). vbn
+level 452.7 to 484.6 ns after the strike over the three corners (strike bench, extracted core,
+whole run). vbn
 carries 1.25 pF, which the vbn diode recovers quickly enough for this.
 
 Known limits
@@ -541,17 +569,16 @@ Known limits
   search keeps the largest code that does not over-correct.
 - The OTA's open-loop gain in the column is 44 to 45 dB, because its folding sources run in triode
   at the code of zero imbalance. The column gain includes the loss (2.2 to 2.15 in charge gain).
-- The photodiode's reset noise (548 to 717 uV at the output, model) comes on top of the readout
+- The photodiode's reset noise (326 to 442 uV at the output, model) comes on top of the readout
   noise row. Correlated double sampling of the same reset would remove it, which a 3T pixel read
   signal first cannot do.
-- The strike recovery meets its stretch row by 9 ns at ff_hot.
-- The readout noise with the reset rail counted meets the noise row, but not the 10 % margin that
-  the project holds it to (540 uV), because the amplifier alone gives 563 uV at ff_hot.
-- A dark pixel's level moves by up to 10 mV over a frame at 105 C, set by the reset device's
-  channel and its drain junction in the n-well, and it varies from pixel to pixel with the reset
-  device's threshold. Double sampling does not remove it.
-- The settling time includes the release of the pixel reset, whose kick grew with the 0.15/3 um
-  reset device, so settling meets 1000 ns with about 4 % to spare at ff_hot.
+- The strike recovery meets its stretch row by 15 ns at ff_hot.
+- The readout noise with the reset level pin's noise counted meets the noise row, but not the 10 %
+  margin that the project holds it to (540 uV), because the amplifier alone gives 563 uV at ff_hot.
+- A dark pixel's level moves by up to 7.7 mV over a frame at 105 C, from the follower's gate current
+  and the reset drain's junction. Double sampling does not remove it.
+- The pixel node carries 55 fF of MIM for that, so its conversion gain is about 2.5 times lower than
+  that of the photodiode alone.
 - The model's offset sigma leaves out the DAC's units, and the comparator's sigma holds only its
   input pair.
 
@@ -569,5 +596,5 @@ Plots
 -----
 Every plot is made by scripts/datasheet_plots.py (``make datasheet-plots``) from fresh simulations,
 and names its run at its foot. The plots in this revision were made before the reset rail became a
-divider and the reset device became 0.15/3 um, and have not been made again since, so their figures
-differ from the results table.
+divider and before the reset level became a pin, and have not been made again since, so their
+figures differ from the results table.

@@ -408,6 +408,9 @@ swing (the measured gain with two rows, 1.78 with one).
 
 Simulator traps
 ---------------
+- A measure of one run is a vector of that run's plot, and a second ``run`` makes a new plot, so a
+  ``let`` after it could not find the first run's measures ('RHS invalid', supply bench). The supply
+  bench copies them into control variables before its second run.
 - A MOS capacitor whose drain, source and bulk all sit on node 0 showed only its overlap capacitance.
   Every bench feeds vss from a 0 V source, so no device terminal lands on node 0.
 - ``.ic`` on pix made ngspice crash. The benches start with the pixel in reset instead.
@@ -772,3 +775,16 @@ wall time), then the trim bench's 60 runs (17 minutes) and the drift bench's. Th
 - The swapped-comparator fault reran the wake row, three column runs of about 13 minutes that
   signoff ran after every bench, and it now aims at a row of its own on the trim bench's run without
   mismatch (offset_trimmed_nominal, 2 mV), a few minutes a corner.
+
+The clean-clone run of ``.ci/run`` on 2c2ae3b, with these changes, took 73 minutes on 8 cores (521
+CPU minutes) and gave the same figures as the whole run on a248d70. The trim bench took 19 minutes of
+wall time and the dose bench 21. The column configuration ended with ``SIGNOFF OPEN``, with only
+noise_margin failing, and the drawn core's with ``SIGNOFF PASS``. The comparator fault was caught
+by offset_trimmed_nominal at 8.9 to 10.9 mV.
+
+The runs that came last in that run were the column at ss, -40 C and 1.32 V (wake_cold_high) and
+the three wake_rows runs, about 13 minutes each, because signoff starts the runs of the rows in the
+order of the configuration, and the rows of the project's own come after the locked ones. Moving
+those rows to the front of the project's own rows would let them start with the drift bench's
+samples. That change was not made, because it could not be run again on a clean clone within the
+time left.

@@ -74,12 +74,15 @@ more than 60 C since the last wake.
 
 ## Results
 
-Every figure below is from RUNNAME. The run executes `signoff run` on both configurations at tt,
+Every figure below is from the clean-clone run of `.ci/run` on commit 2c2ae3b (73 minutes on 8 cores), which gave the same figures as an earlier whole run of
+`make test` on a248d70. The commits after 2c2ae3b change only documents and the wire drawing of
+the pixel's schematic, whose netlist is unchanged. The run executes `signoff run` on both configurations at tt,
 ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The amplifier core (soacol_ota,
 soacol_sc, soacol_dac) is simulated from its extracted layout in every bench, and the pixel, sink,
 comparator, header and the always-on kit cells from their schematics, so each figure is marked
 extracted core. The model figures come from soacol/model.py with parameters from block
-simulations at the same corner. VERDICT Rows below the line are the project's own.
+simulations at the same corner. soacol ended with `SIGNOFF OPEN`, with only the pending row noise_margin failing, and
+soacol_core with `SIGNOFF PASS`. The rows from 'Wake at ss' down are the project's own.
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -105,24 +108,26 @@ simulations at the same corner. VERDICT Rows below the line are the project's ow
 | Controller setup slack, slow and fast, 5 % derate | 0 ns | 78.3 ns | | flow bench, routed | met |
 | Controller hold slack, slow and fast, 5 % derate | 0 ns | 0.120 ns | | flow bench, routed | met |
 | Controller routing violations | 0 | 0 | | flow bench, routed | met |
-| Settling of the amplifier core alone into 1 pF | 1000 ns | CORESETTLE | CORESETTLEAT | settle bench of soacol_core, extracted | met |
+| Settling of the amplifier core alone into 1 pF | 1000 ns | 639.8 ns | ss_cold | settle bench of soacol_core, extracted | met |
 | Offset with the code trimmed at the other temperature limit, 20 samples | 2 mV | 1.506 mV | tt | drift bench, extracted core | met |
 | Temperature change that a code found at 27 C tolerates, 20 samples | 60 C | 67 C (the whole range) | tt | drift bench, extracted core | met |
 | Wake at ss, -40 C and 1.32 V | 10 us | 9.42 us | ss_cold at 1.32 V | column bench, extracted core | met |
+| Offset after trim without mismatch | 2 mV | 0.137 mV | ss_cold | trim bench, extracted core | met |
 | Readout noise, 10 % margin | 540 uV | 564.0 uV | ff_hot | noise bench, extracted core | pending |
 | Pixel below its reset device's well after reset, 2 and 100 ns edges | 0 mV | 26.4 mV | ff_hot, 2 ns | pixel bench, schematic | met |
 | Dark pixel drift over 10 us, 2 and 100 ns edges | 5 mV | 0.64 mV | ss_cold, 100 ns | pixel bench, schematic | met |
 | Pixel's own dark level over a frame, 2 and 100 ns edges | 10 mV | 7.47 mV | ff_hot, 100 ns | pixel_frame bench, schematic | met |
 | The same over 20 mismatch samples, 2 and 100 ns edges | 10 mV | 7.69 mV | ff_hot, 100 ns | pixel_frame bench, schematic | met |
 | Pixel below its well while its row is reset in power-down | 0 mV | 8.9 mV | tt | wake_rows bench, extracted core | met |
-| Second frame after a wake, row reset in power-down | 0.37 mV | WAKEROWS | | wake_rows bench, extracted core | met |
+| Second frame after a wake, row reset in power-down | 0.37 mV | 0.0098 mV | | wake_rows bench, extracted core | met |
 | Output error for a 10 mV step of vdd between a row's reset and read | 2 mV | 0.66 mV | ff_hot | supply bench, extracted core | met |
 | Settling, 10 % margin | 900 ns | 737.7 ns | ff_hot | settle bench, extracted core | met |
 | Active power, 10 % margin | 90 uW | 73.3 uW | tt | power bench, extracted core | met |
 
 The four planted faults (comparator inputs swapped, pixel follower drawn 5 um long, comparator sense
-inverted in the controller, a substrate tie of soacol_sc cut short in its layout) FAULTS by the row
-they aim at (wake, model_gain, logic_bench and DRC).
+inverted in the controller, a substrate tie of soacol_sc cut short in its layout) were each caught in that run by the row
+they aim at (offset_trimmed_nominal, model_gain, logic_bench and DRC). The comparator fault gave
+8.9 to 10.9 mV after trim against 2 mV.
 
 At the ten crossings of the ranges (`make crossings`, outside CI) settling is 847.6 ns at most
 (ss_hot_low), the pixel's dark level over a frame 6.97 mV at most (ff_wcs), pix at least 23.3 mV
@@ -130,7 +135,11 @@ below its well (ff_hot_low) and the supply-step error 0.68 mV at most (fs_cold_h
 noise, inl, trim and column benches have not been run at the crossings since the reset level pins
 and the new pixel; their records in `doc/crossings.csv` are older.
 
-CITIME
+The clean-clone run took 73 minutes on 8 cores (real time of `.ci/run`, 521 CPU minutes). Most
+of it is spent on the column configuration's mismatch benches: the trim bench's 60 runs (19
+minutes of wall time), the dose bench's 63 runs (21 minutes), and the drift bench, then the
+wake_rows and column runs at the end. The drawn core's configuration runs beside it and takes
+about 2 minutes.
 
 The active power is taken with the co-simulated controller, which draws no current once it has
 stopped, because the controller on transistors stops ngspice inside the column (see the design
