@@ -166,9 +166,10 @@ Each block's shortest bench was also run at ten crossings of these ranges: ss an
 1.08 V, ss and ff at -40 C and 1.32 V, ff devices with wcs passives at 105 C and 1.32 V, ss
 devices with bcs passives at -40 C and 1.08 V, and the mixed corners sf (slow NMOS, fast PMOS, wcs
 passives) and fs (fast NMOS, slow PMOS, bcs passives), each at -40 C and 1.32 V and at 105 C and
-1.08 V (``make crossings``, record in doc/crossings.csv). The pixel, frame, supply-step and settling
-benches met their rows at all ten with the present pixel and reset level pins. The loop, noise, inl,
-trim and column benches last ran there before the reset level became a pin, and worked at all ten.
+1.08 V (``make crossings``, record in doc/crossings.csv). The pixel, frame, supply-step, settling,
+loop and noise benches met their rows at all ten with the present pixel and reset level pins. The
+inl, trim and column benches last ran there before the reset level became a pin, and worked at all
+ten.
 The crossing of ss, -40 C and 1.32 V is kept as a row of its own (wake_cold_high).
 
 Row timing

@@ -143,18 +143,18 @@ passives at -40 C and 1.08 V (ss_bcs). Four mix the devices: slow NMOS with fast
 passives at -40 C and 1.32 V (sf_cold_high) and at 105 C and 1.08 V (sf_hot_low), and fast NMOS
 with slow PMOS (fs) and bcs passives at 105 C and 1.08 V (fs_hot_low) and at -40 C and 1.32 V
 (fs_cold_high). The record, with every figure, is doc/crossings.csv (``make crossings``, extracted
-core). The pixel, pixel_frame, supply and settle rows come from a run with the reset level pins and
-the 0.15/0.5 um reset device on the 90 fF node, with the crossings' charge tolerance of 0.1 fC. The
-noise, inl and loop rows come from the run with the rhigh rail and the 0.15/3 um reset device, and
-the trim and column rows from runs before that, so those five benches have not been run at the
+core). The pixel, pixel_frame, supply, settle, loop and noise rows come from runs with the reset
+level pins and the 0.15/0.5 um reset device on the 90 fF node, with the crossings' charge tolerance
+of 0.1 fC. The inl rows come from the run with the rhigh rail and the 0.15/3 um reset device, and
+the trim and column rows from runs before that, so those three benches have not been run at the
 crossings with the present pixel. In short:
 
 - pixel: 23.3 to 28.7 mV below the well at 2 and 100 ns edges (least at ff_hot_low).
 - pixel over a frame: at most 6.97 mV (ff_wcs) at 2 and 100 ns edges, against the row's 10 mV.
 - rows across a 10 mV supply step: 0.51 to 0.68 mV at out, against 2 mV.
 - settling: 650.9 to 847.6 ns (ss_hot_low), against 1000 ns.
-- amplifier loop, earlier run: phase margin 89.8 deg or more.
-- readout noise with the divider rail, earlier run: at most 562 uV (fs_hot_low).
+- amplifier loop: phase margin 88.2 deg or more (ff_cold_high).
+- readout noise with the reset level pin: at most 559.1 uV (fs_hot_low).
 - linearity, earlier run: range 239 mV or more with INL at most 0.11 %.
 - trim without mismatch, earlier run: 0.34 mV or less after trim (fs_hot_low).
 - whole column, earlier run: gain 1.704 to 1.816, wake 9.49 to 9.69 us at the worst row phase,

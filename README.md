@@ -131,9 +131,10 @@ they aim at (offset_trimmed_nominal, model_gain, logic_bench and DRC). The compa
 
 At the ten crossings of the ranges (`make crossings`, outside CI) settling is 847.6 ns at most
 (ss_hot_low), the pixel's dark level over a frame 6.97 mV at most (ff_wcs), pix at least 23.3 mV
-below its well (ff_hot_low) and the supply-step error 0.68 mV at most (fs_cold_high). The loop,
-noise, inl, trim and column benches have not been run at the crossings since the reset level pins
-and the new pixel; their records in `doc/crossings.csv` are older.
+below its well (ff_hot_low), the supply-step error 0.68 mV at most (fs_cold_high), the readout
+noise 559.1 uV at most (fs_hot_low) and the phase margin 88.2 deg at least (ff_cold_high). The inl,
+trim and column benches have not been run at the crossings since the reset level pins and the new
+pixel; their records in `doc/crossings.csv` are older.
 
 The clean-clone run took 73 minutes on 8 cores (real time of `.ci/run`, 521 CPU minutes). Most
 of it is spent on the column configuration's mismatch benches: the trim bench's 60 runs (19
