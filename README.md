@@ -75,7 +75,7 @@ more than 60 C since the last wake.
 ## Results
 
 Every figure below is from the clean-clone run of `.ci/run` on commit 2c2ae3b (73 minutes on 8 cores), which gave the same figures as an earlier whole run of
-`make test` on a248d70. The commits after 2c2ae3b change only documents and the wire drawing of
+`make test` on a248d70. The commits after 2c2ae3b change only documents, the crossings record and the wire drawing of
 the pixel's schematic, whose netlist is unchanged. The run executes `signoff run` on both configurations at tt,
 ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The amplifier core (soacol_ota,
 soacol_sc, soacol_dac) is simulated from its extracted layout in every bench, and the pixel, sink,
