@@ -3,9 +3,9 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
-# The checkout's own Python environment: a stock machine's system Python has none of the packages
-# and refuses pip. The system's python3 makes it, and every recipe, with the benches' post steps and
-# scripts that signoff starts, then finds the environment's python3 first on PATH.
+# Keep the Python packages in an environment of the checkout, because a stock machine's system
+# Python has none of them and refuses pip. Every recipe, and every post step and script that signoff
+# starts, finds its python3 first on PATH.
 VENV := build/venv
 HOST_PYTHON := $(or $(shell command -v python3),python3)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
