@@ -68,7 +68,7 @@ build/ctrl/soacol_ctrl_cells.spice: build/ctrl/soacol_ctrl_gates.json scripts/ct
 	$(PYTHON) scripts/ctrl_spice.py
 
 # Run the column bench at the typical corner
-sim: all $(VENV)/.installed
+sim: all
 	signoff sim signoff/soacol.toml column --corner tt
 
 pytest: $(VENV)/.installed
@@ -78,7 +78,7 @@ pytest: $(VENV)/.installed
 check-layout: layouts $(VENV)/.installed
 	$(PYTHON_EXE) scripts/check_rules.py $(LAYOUTS)
 
-signoff: all $(VENV)/.installed
+signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
@@ -87,7 +87,7 @@ pending:
 # The whole check: build, unit tests, layout rules, sign-off of each configuration, open items
 # Run the drawn core's configuration beside the column's, whose mismatch benches take most of the
 # time, and print its log once both have ended. Each keeps its own folder under build/signoff.
-test: all pytest check-layout $(VENV)/.installed
+test: all pytest check-layout
 	@echo "signoff: signoff/soacol_core.toml runs beside signoff/soacol.toml, its log follows at the end"; \
 	signoff run signoff/soacol_core.toml > build/signoff_soacol_core.log 2>&1 & core=$$!; \
 	signoff run signoff/soacol.toml | tee build/signoff_soacol.log; \
@@ -103,7 +103,7 @@ clean:
 	rm -rf build
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
-crossings: all $(VENV)/.installed
+crossings: all
 	$(PYTHON) scripts/crossings.py
 
 # Place and route the controller with the stock flow, then time it at slow and fast
@@ -111,12 +111,12 @@ flow: $(VENV)/.installed
 	$(PYTHON) flow/run.py
 
 # Record the model's transfer and its trim over 1,000 columns, from a model bench run at tt, outside CI
-model-transfer: all $(VENV)/.installed
+model-transfer: all
 	$(PYTHON) scripts/model_records.py transfer
 
-model-trim: all $(VENV)/.installed
+model-trim: all
 	$(PYTHON) scripts/model_records.py trim
 
 # Simulate afresh and draw the datasheet's plots into doc/, outside CI
-datasheet-plots: all $(VENV)/.installed $(VENV)/.plots
+datasheet-plots: all $(VENV)/.plots
 	$(PYTHON) scripts/datasheet_plots.py

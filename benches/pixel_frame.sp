@@ -51,7 +51,7 @@ let kick_mv = 1000*(pix_after - rail)
 print frame_dark_mv read_dark_mv kick_mv
 
 * photodiode dark current at the reset level, at this run's temperature and at 105 C, and the
-* change that it would make over a frame on the pixel node's 70 fF
+* change that it would make over a frame on the pixel node's 90 fF
 let level = rail
 alter vdark dc = level
 op
@@ -60,6 +60,6 @@ print photodiode_dark_run_pa
 option temp=105
 op
 let photodiode_dark_pa = -1e12*i(vdark)
-let photodiode_frame_mv = 1000*photodiode_dark_pa*1e-12*1024e-6/70e-15
+let photodiode_frame_mv = 1000*photodiode_dark_pa*1e-12*1024e-6/90e-15
 print photodiode_dark_pa photodiode_frame_mv
 .endc
