@@ -83,8 +83,8 @@ Ports
      - bias current from a source on vdd. No current enters in power-down
    * - vref
      - input
-     - 0.75 V
-     - amplifier reset level and comparator threshold
+     - 0.75 V, 50 Ohm for each column at the strobe
+     - amplifier reset level and comparator threshold, shared by the row's columns
    * - vrst
      - input
      - 0.95 V
@@ -132,6 +132,13 @@ power-down. Each column adds 5 pF of MIM to vrst, so a pixel reset from a satura
 with a time constant of about 128 ns. vwell carries only the junction current of the reset devices,
 a few pA a column. The reference's noise is frozen on pix at each reset and is the same in every
 column of a row, so it appears as row noise. The noise figure below counts it.
+
+vref needs a stiffer source than vrst. Every column strobes its comparator at the same instant, and
+the comparator's kickback lands on out and on vref, so a vref shared by the row's columns takes all
+their kickbacks at once. The trim was verified with vref fed through 50 Ohm for each column, and a
+shared vref must hold that impedance at the strobe, for example with decoupling. A vref fed like
+vrst, 100 Ohm for 256 columns with no decoupling, leaves the trimmed offset above 2 mV (bench-top
+runs of the trim bench, at tt without mismatch and at ff_hot with a mismatch sample).
 
 Operating conditions
 --------------------
@@ -283,8 +290,10 @@ its reset configuration, so the pixel's level does not enter, and out minus vref
 input-referred offset times one. It must be within 2 mV. The trim bench reads the offset the same way, and
 also late in phi2 with the pixel held, which adds the reset switch's injection.
 
-The search keeps the largest code that does not over-correct, so the residual lies between zero and
-one step of the DAC (0.51 to 0.67 mV over the corners), always on one side.
+The residual is the DAC's quantisation plus the comparator's threshold (its own offset and its
+kickback) divided by the gain of the integration ahead of it. It can therefore exceed one DAC step
+(0.51 to 0.67 mV over the corners) and fall on either side of zero. Its worst value is the figure
+of the offset row in the results below.
 
 Results
 -------
@@ -566,8 +575,9 @@ Known limits
   ngspice ('timestep too small') at a clock edge soon after pd falls when it drives the column,
   although its netlist checks clean and it runs alone. Its leakage once stopped is about 15 nA at tt
   and is left out of the active figure.
-- The trim residual lies on one side, between zero and one DAC step (0.51 to 0.67 mV), because the
-  search keeps the largest code that does not over-correct.
+- The trim residual is not held within one DAC step. The comparator's threshold divided by the
+  integration gain adds to the quantisation, so the residual can exceed a step and fall on either
+  side. The offset row bounds it.
 - The OTA's open-loop gain in the column is 44 to 45 dB, because its folding sources run in triode
   at the code of zero imbalance. The column gain includes the loss (2.2 to 2.15 in charge gain).
 - The photodiode's reset noise (326 to 442 uV at the output, model) comes on top of the readout

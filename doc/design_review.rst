@@ -283,3 +283,20 @@ before the work started. The last column gives the runs that cover each case.
      - low
      - The datasheet allows rst_n and sel edges from 2 to 100 ns
      - pixel and pixel_frame benches at both ends
+
+Review of the wake and the documents
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - vref's source was unstated, and the residual was said to stay within one step, on one side
+     - low
+     - The port tables state 50 Ohm a column at the strobe, and the residual is quantisation plus
+       the comparator's share
+     - trim bench (row offset_trimmed)

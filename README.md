@@ -33,7 +33,7 @@ there would leak at 105 C.
 | --- | --- | --- |
 | vdd, vss | supply | 1.2 V supply (1.08 to 1.32 V) and ground |
 | iref | input | 5 uA bias current from a source on vdd. A PMOS switch opens it in power-down, so no current enters then |
-| vref | input | 0.75 V, amplifier reset level and comparator threshold |
+| vref | input | 0.75 V, amplifier reset level and comparator threshold. The trim was verified with vref fed through 50 Ohm for each column, which a reference shared by the row's columns must hold at the strobe (with decoupling, for example). Shared like vrst without decoupling, it leaves the trimmed offset above 2 mV |
 | vrst | input | 0.95 V pixel reset level from the row's reference (at most 100 Ohm for 256 columns, 20 nV/rtHz), driven in power-down too |
 | vwell | input | vrst + 30 mV, n-well of the pixel's reset device, from the same reference; it carries only junction current |
 | pd | input | power-down, active high. It must be high while vdd ramps |
