@@ -225,7 +225,9 @@ Power-down and wake
 -------------------
 While pd is high the header is off, the controller's supply vddc floats low, one NMOS clamp holds
 each control line low, the clock gate blocks clk, and every bias branch is cut. The supply current
-is then below 1 uA at every corner, with clk running.
+is then below 1 uA at every corner, with clk running. The hand-over flop and the ready driver stay
+on vdd and are held reset from pd's rise until two clocks after its fall, so ready stays low from
+the falling pd until the hand-over after a power-down of any length.
 
 When pd falls, the header powers vddc. A two-flop synchroniser on vdd releases the controller's
 reset two clocks later. The controller waits 9 clocks for the bias nodes, then runs five search

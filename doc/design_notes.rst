@@ -36,9 +36,10 @@ architecture, each for the reason given in its own note or here:
   that holds at any edge).
 - The wake takes 2 synchroniser clocks, 9 bias clocks and 5 search steps of 5 clocks (2 preset,
   2 integrate, 1 strobe), so done comes 3.55 us after pd falls (wake at the worst row phase).
-- Only the clock gate, the pd inverter and the reset synchroniser stay on vdd in power-down. The
-  controller's clock gate, the hand-over flop, the phase gates and the ready buffer sit on vddc,
-  and each of their outputs that reaches the vdd domain has one NMOS clamp to vss.
+- The clock gate, the pd inverter, the reset synchroniser, the hand-over flop and the ready driver
+  stay on vdd in power-down (ready after a short power-down). The controller's clock gate and the
+  phase gates sit on vddc, and each vddc output that reaches the vdd domain has one NMOS clamp to
+  vss.
 - soacol_ota, soacol_sc and soacol_dac are drawn in Magic and simulated after extraction. Cs and Cf
   are 11 and 5 units of 100 fF, and each DAC unit is its own 0.5/4 um device.
 
@@ -518,6 +519,23 @@ A split of the power bench's power-down deck by supply (bench-top, ff_hot) gave 
 and controller, 101 nA in the four always-on kit cells, 149 nA into the pixel and line, 31 nA in the
 sink, 192 nA in the amplifier and 54 nA in the comparator. The reference current no longer flows
 in power-down, and its pin is counted, because every bench now feeds iref from a PMOS mirror on vdd.
+
+Ready after a short power-down
+------------------------------
+The hand-over flop and the ready buffer first sat on vddc. After a release and a power-down of two
+clocks, vddc had decayed only to 0.15 V at tt and 0.16 V at ss_cold. When pd fell, the header
+brought vddc up within a nanosecond, and the flop's output followed the supply before the
+synchronised reset pulled it down. ready reached 1.12 V at tt and 1.14 V at ss_cold, and the flop's
+output 0.96 and 1.04 V, while the second search had not started (rewake bench, extracted core). At
+ff_hot vddc had decayed to zero and nothing showed. ready's clamp is gated by pd, so it let go at
+the same instant.
+
+The flop and the ready driver now sit on vdd. The synchronised reset holds the flop from pd's rise
+until two clocks after its fall, by which time the controller has been reset and done is low, and
+done has an NMOS clamp of its own because it now reaches the vdd domain. Over the second wake ready
+stays within 0.07 mV of vss and the flop's output within 9 mV at the three corners (rewake bench,
+extracted core). The two cells add about 70 nA at ff_hot in power-down (power bench, 0.598 uA against
+0.530 uA before, extracted core).
 
 Comparator latch loading
 ------------------------

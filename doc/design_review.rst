@@ -300,3 +300,8 @@ Review of the wake and the documents
      - The port tables state 50 Ohm a column at the strobe, and the residual is quantisation plus
        the comparator's share
      - trim bench (row offset_trimmed)
+   * - After a release and a two-clock power-down, ready followed vddc up before the reset held
+       it (1.12 V at tt)
+     - medium
+     - The hand-over flop and the ready driver moved to vdd, held by the synchronised reset
+     - rewake bench (rows rewake_ready and rewake_released)

@@ -119,9 +119,15 @@ def run_recover(args):
 
 
 def run_wake(args):
-    data = wrdata.read(args.file, [args.out, args.ref, args.pix, *args.bias])
+    data = wrdata.read(args.file, [args.out, args.ref, args.pix, args.ready, *args.bias])
     time = time_scale(data, args.file)
     figures = {}
+
+    # Check that the timed row is the first one released
+    released = handover_time(time, data[args.ready])
+    if not args.row - 5e-9 <= released <= args.sample:
+        raise ValueError(f"ready rose at {released:g} s, outside the phi1 of the timed row ({args.row:g} to {args.sample:g} s)")
+    note(f"ready rose {1e9 * (released - args.row):.1f} ns after the timed row's phi1")
 
     # Time each bias node to 1 % of its level at the end of the bias wait
     for name in args.bias:
@@ -145,7 +151,29 @@ def run_wake(args):
         note(f"no wake time: {error}")
         return figures
     figures["wake_us"] = 1e6 * (args.edge + settle - args.pd_fall)
+
+    # Time the next stage's sample, which the window allows only once out has settled
+    opens, closes = args.window
+    if not args.edge < opens < closes:
+        raise ValueError(f"sample window {opens:g} to {closes:g} s does not follow the reset edge at {args.edge:g} s")
+    if args.edge + settle > opens:
+        note(f"no sample time: out settles {1e9 * (args.edge + settle - opens):.1f} ns after the sample window opens")
+        return figures
+    figures["sample_us"] = 1e6 * (closes - args.pd_fall)
     return figures
+
+
+def handover_time(time, ready):
+    """First rise of ready through half its highest level."""
+    high = ready.max()
+    if not high > ready[0] + 0.1:
+        raise ValueError("ready never rises")
+    above = np.flatnonzero(ready >= high / 2)
+    index = above[0]
+    if index == 0:
+        raise ValueError("ready is high from the start of the record")
+    share = (high / 2 - ready[index - 1]) / (ready[index] - ready[index - 1])
+    return time[index - 1] + share * (time[index] - time[index - 1])
 
 
 def tracking_error(time, out, pix, sample, edge, end):
@@ -238,10 +266,14 @@ def parser():
     wake.add_argument("--out", required=True, help="column of the output (V)")
     wake.add_argument("--ref", required=True, help="column of vref (V)")
     wake.add_argument("--pix", required=True, help="column of the pixel (V)")
+    wake.add_argument("--ready", required=True, help="column of ready (V)")
     wake.add_argument("--pd-fall", type=spice_number, required=True, help="time pd falls (s)")
+    wake.add_argument("--row", type=spice_number, required=True, help="rising phi1 of the first released row (s)")
     wake.add_argument("--sample", type=spice_number, required=True, help="end of the first released reset phase (s)")
     wake.add_argument("--edge", type=spice_number, required=True, help="pixel reset edge of that row (s)")
     wake.add_argument("--end", type=spice_number, required=True, help="end of that row's amplify phase (s)")
+    wake.add_argument("--window", type=spice_number, nargs=2, required=True, metavar=("OPEN", "CLOSE"),
+                      help="that row's sample window from the datasheet (s)")
     wake.add_argument("--bias-end", type=spice_number, required=True, help="end of the bias wait (s)")
     wake.add_argument("--bias", nargs="*", default=[], help="bias node columns to time")
     wake.add_argument("--limit", type=spice_number, default=2.0, help="offset that counts as calibrated (mV)")

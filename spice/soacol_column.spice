@@ -12,12 +12,14 @@ xclock_gate clock_on clk pd_n vdd vss sg13g2_and2_1
 xsync1 sync1 sync1_n clock_on pd_n pd_n vdd vss sg13g2_dfrbp_1
 xsync2 reset_ctrl_n sync2_n clock_on sync1 pd_n vdd vss sg13g2_dfrbp_1
 
-* controller clock gate and hand-over at the first rising phi1 after the trim
-* These sit on vddc, so they draw nothing in power-down. The release flop takes the
-* synchronised reset, which is released only once vddc is up.
+* controller clock gate
 xctrl_gate clock_ctrl clock_on run vddc vss sg13g2_lgcp_1
-xrelease released released_n phi1 done reset_ctrl_n vddc vss sg13g2_dfrbp_1
-xready ready released vddc vss sg13g2_buf_1
+
+* hand-over at the first rising phi1 after the trim
+* The release flop and the ready driver stay on vdd and are held by the synchronised reset, so
+* neither can follow vddc up when a short power-down leaves it partly charged.
+xrelease released released_n phi1 done reset_ctrl_n vdd vss sg13g2_dfrbp_1
+xready ready released vdd vss sg13g2_buf_1
 
 * switch phases
 xphase_reset amp_reset phi1 released vddc vss sg13g2_and2_1
@@ -37,7 +39,7 @@ xclamp_reset amp_reset pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xclamp_cal amp_cal pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xclamp_preset amp_preset pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xclamp_line amp_line pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xclamp_ready ready pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xclamp_done done pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * analog
 xpixel vdd vrst vwell pix rst_n sel col vss soacol_pixel

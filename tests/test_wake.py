@@ -64,3 +64,61 @@ def test_settle_post_needs_the_sample_time(tmp_path):
     path = tmp_path / "settle.data"
     write_row(path, time[::10], out[::10], pix[::10])
     assert post.main(["settle", str(path), "--signal", "v(out)", "--pix", "v(pix)", "--step", f"{edge}"]) == 1
+
+
+def write_wake(path, ready_at, step=1e-9):
+    """A wake record: pd falls at 1 us, the row from 7.5 us is released at ready_at, its reset edge is at 9.7 us."""
+    time = np.arange(0, 11.5e-6, step)
+    edge = 9.7e-6
+    pix = np.where(time < edge, 0.8, 0.95)
+    out = np.where(time < edge, 0.7502, 0.75 - GAIN * 0.15 + 0.3 * np.exp(-(time - edge) / TAU))
+    ready = np.zeros_like(time) if ready_at is None else np.clip((time - ready_at) / 1e-9, 0, 1) * 1.2
+    lines = [" time v(out) v(vref) v(pix) v(ready)"]
+    lines += [f" {t:.9e} {o:.9e} 0.75 {p:.9e} {r:.9e}" for t, o, p, r in zip(time, out, pix, ready)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_wake(path, window=("10.7u", "11.1u")):
+    from soacol import post
+
+    return post.main(["wake", str(path), "--out", "v(out)", "--ref", "v(vref)", "--pix", "v(pix)",
+                      "--ready", "v(ready)", "--pd-fall", "1u", "--row", "7.5u", "--sample", "8.5u",
+                      "--edge", "9.7u", "--end", "11.4u", "--bias-end", "2u", "--window", *window])
+
+
+def printed(capsys):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in capsys.readouterr().out.splitlines())}
+
+
+@pytest.mark.parametrize("ready_at", [7.502e-6, 8.1e-6])
+def test_wake_times_the_row_and_its_sample(tmp_path, capsys, ready_at):
+    assert run_wake(write_wake(tmp_path / "wake.data", ready_at)) == 0
+    figures = printed(capsys)
+    assert figures["wake_us"] == pytest.approx(8.7 + 1e6 * TAU * math.log(0.3 / BAND), rel=0.002)
+    assert figures["sample_us"] == pytest.approx(10.1)
+    assert figures["wake_offset_mv"] == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("ready_at", [3.502e-6, 8.6e-6, None])
+def test_wake_fails_when_the_timed_row_is_not_the_first_released(tmp_path, capsys, ready_at):
+    assert run_wake(write_wake(tmp_path / "wake.data", ready_at)) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_wake_gives_no_sample_before_out_settles(tmp_path, capsys):
+    assert run_wake(write_wake(tmp_path / "wake.data", 7.502e-6), window=("9.8u", "11.1u")) == 0
+    figures = printed(capsys)
+    assert "sample_us" not in figures and "wake_us" in figures
+
+
+@pytest.mark.parametrize("window", [("11.1u", "10.7u"), ("9.6u", "11.1u")])
+def test_wake_refuses_a_window_out_of_order(tmp_path, capsys, window):
+    assert run_wake(write_wake(tmp_path / "wake.data", 7.502e-6), window=window) == 1
+
+
+def test_wake_needs_the_ready_column(tmp_path):
+    path = write_wake(tmp_path / "wake.data", 7.502e-6)
+    path.write_text(path.read_text().replace("v(ready)", "v(other)", 1))
+    assert run_wake(path) == 1
