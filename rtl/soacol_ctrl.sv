@@ -11,17 +11,23 @@ module soacol_ctrl (
   output logic       strobe,
   output logic [4:0] trim,
   output logic       done,
-  output logic       run
+  output logic       run,
+  output logic       arm
 );
 
   // Comp level of an over-correcting trial code, which clears the trial bit
   localparam logic COMP_OVERSHOOT = 1'b1;
 
-  localparam int BIAS_CLOCKS = 9;
-  localparam int STEP_CLOCKS = 5;
+  localparam int BIAS_CLOCKS = 6;
+  localparam int STEP_CLOCKS = 4;
   localparam int PRESET_CLOCKS = 2;
   localparam int STROBE_SLOT = STEP_CLOCKS - 1;
   localparam int LAST_STEP   = 4;
+
+  // Raise arm this many clocks before done, at step ARM_STEP, count ARM_COUNT
+  localparam int HANDOVER_LEAD = 6;
+  localparam int ARM_STEP  = LAST_STEP - (HANDOVER_LEAD - 1) / STEP_CLOCKS;
+  localparam int ARM_COUNT = STROBE_SLOT - (HANDOVER_LEAD - 1) % STEP_CLOCKS;
 
   // State bit 0 drives cal directly. Every legal transition flips one bit, so done and run
   // decode without glitches. Pattern 2'b10 is unused and must not stop the clock, because
@@ -38,6 +44,7 @@ module soacol_ctrl (
   logic [4:0] trim_next;
   logic       preset_next;
   logic       strobe_next;
+  logic       arm_next;
 
   // Compute next state
   always_comb begin
@@ -86,11 +93,18 @@ module soacol_ctrl (
     endcase
   end
 
-  // Decode strobes from next state
+  // Decode preset and arm from next state
   always_comb begin
     preset_next = (state_next == WAIT) || (state_next == SEARCH && count_next < 5'(PRESET_CLOCKS));
-    strobe_next = (state_next == SEARCH && count_next == 5'(STROBE_SLOT));
+    arm_next    = (state_next == HOLD) ||
+                  (state_next == SEARCH && (step_next > 3'(ARM_STEP) ||
+                                            (step_next == 3'(ARM_STEP) && count_next >= 5'(ARM_COUNT))));
   end
+
+  // Decode strobe from present state
+  // The strobe register runs on the falling edge, so the output integrates for 1.5 clocks after
+  // preset and the comparator still has half a clock before comp is sampled.
+  assign strobe_next = (state == SEARCH && count == 5'(STROBE_SLOT) && step <= 3'(LAST_STEP));
 
   // Update registers
   always_ff @(posedge clk or negedge rst_n) begin
@@ -100,15 +114,21 @@ module soacol_ctrl (
       step   <= '0;
       trim   <= '0;
       preset <= 1'b1;
-      strobe <= 1'b0;
+      arm    <= 1'b0;
     end else begin
       state  <= state_next;
       count  <= count_next;
       step   <= step_next;
       trim   <= trim_next;
       preset <= preset_next;
-      strobe <= strobe_next;
+      arm    <= arm_next;
     end
+  end
+
+  // Update strobe on the falling edge
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) strobe <= 1'b0;
+    else        strobe <= strobe_next;
   end
 
   // Decode outputs

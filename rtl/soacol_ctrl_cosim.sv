@@ -4,8 +4,8 @@
 
 // Pack the ports into one input and one output vector, the shape that d_cosim maps
 module soacol_ctrl_cosim (
-  input  logic [2:0] ins,
-  output logic [9:0] outs
+  input  logic [2:0]  ins,
+  output logic [10:0] outs
 );
 
   soacol_ctrl controller (
@@ -17,7 +17,8 @@ module soacol_ctrl_cosim (
     .strobe (outs[2]),
     .trim   (outs[7:3]),
     .done   (outs[8]),
-    .run    (outs[9])
+    .run    (outs[9]),
+    .arm    (outs[10])
   );
 
 endmodule

@@ -13,7 +13,7 @@ TOP = "soacol_ctrl"
 SUBCKT = "soacol_ctrl"
 
 INPUT_PORTS = ["clk", "rst_n", "comp"]
-OUTPUT_PORTS = ["cal", "preset", "strobe", "trim", "done", "run"]
+OUTPUT_PORTS = ["cal", "preset", "strobe", "trim", "done", "run", "arm"]
 PORT_WIDTHS = {"trim": 5}
 
 # Name each output bit, a vector port's as the port plus its bit number, LSB first

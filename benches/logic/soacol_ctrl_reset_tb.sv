@@ -17,13 +17,13 @@ module soacol_ctrl_reset_tb;
   localparam logic [1:0] UNUSED = 2'b10;
   localparam logic [1:0] HOLD   = 2'b11;
 
-  localparam logic [9:0] RESET_OUTPUTS = {1'b1, 1'b0, 5'd0, 1'b0, 1'b1, 1'b0};
+  localparam logic [10:0] RESET_OUTPUTS = {1'b0, 1'b1, 1'b0, 5'd0, 1'b0, 1'b1, 1'b0};
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       comp = 1'bx;
   logic       comparator_on = 1'b0;
-  logic       cal, preset, strobe, done, run;
+  logic       cal, preset, strobe, done, run, arm;
   logic [4:0] trim;
 
   soacol_ctrl dut (
@@ -35,10 +35,17 @@ module soacol_ctrl_reset_tb;
     .strobe (strobe),
     .trim   (trim),
     .done   (done),
-    .run    (run)
+    .run    (run),
+    .arm    (arm)
   );
 
   always #(PERIOD_NS / 2) clk = ~clk;
+
+  // Sample and deposit 1 ns after the falling edge, because strobe switches on that edge itself
+  task automatic after_falling_edge();
+    @(negedge clk);
+    #1;
+  endtask
 
   int seed = 7;
 
@@ -46,12 +53,12 @@ module soacol_ctrl_reset_tb;
   always @(posedge strobe)
     if (comparator_on) #2 comp = 1'($random(seed));
 
-  function automatic logic [9:0] outputs();
-    return {run, done, trim, strobe, preset, cal};
+  function automatic logic [10:0] outputs();
+    return {arm, run, done, trim, strobe, preset, cal};
   endfunction
 
   // Flag x or z bits. Icarus 13 returns 1 from $isunknown of a function call, so the bits are reduced instead.
-  function automatic bit unknown(input logic [9:0] value);
+  function automatic bit unknown(input logic [10:0] value);
     return (^value) === 1'bx;
   endfunction
 
@@ -90,7 +97,8 @@ module soacol_ctrl_reset_tb;
   // Deposit values into the registers. The state goes bit by bit, because Icarus refuses a vector cast to
   // the design's enumeration.
   task automatic deposit(input logic [1:0] state, input logic [4:0] count, input logic [2:0] step,
-                         input logic [4:0] code, input logic preset_value, input logic strobe_value);
+                         input logic [4:0] code, input logic preset_value, input logic strobe_value,
+                         input logic arm_value);
     dut.state[1] = state[1];
     dut.state[0] = state[0];
     dut.count    = count;
@@ -98,6 +106,7 @@ module soacol_ctrl_reset_tb;
     dut.trim     = code;
     dut.preset   = preset_value;
     dut.strobe   = strobe_value;
+    dut.arm      = arm_value;
   endtask
 
   // Scramble every register, the unused state and unknown bits included
@@ -112,9 +121,10 @@ module soacol_ctrl_reset_tb;
 
     if (trial % 8 == 3) state = UNUSED;
     if (trial % 8 == 5)
-      deposit('x, 'x, 'x, 'x, 1'bx, 1'bx);
+      deposit('x, 'x, 'x, 'x, 1'bx, 1'bx, 1'bx);
     else
-      deposit(state, draw5(allow_unknown), step, draw5(allow_unknown), draw(allow_unknown), draw(allow_unknown));
+      deposit(state, draw5(allow_unknown), step, draw5(allow_unknown), draw(allow_unknown), draw(allow_unknown),
+              draw(allow_unknown));
   endtask
 
   // Run every case
@@ -131,7 +141,7 @@ module soacol_ctrl_reset_tb;
     for (int trial = 0; trial < TRIALS; trial++) begin
       comparator_on = 1'b0;
       comp = draw(1'b1);
-      @(negedge clk);
+      after_falling_edge();
       scramble(trial);
       #1;
       if (unknown(outputs())) unknown_before++;
@@ -148,7 +158,7 @@ module soacol_ctrl_reset_tb;
       check_known($sformatf("trial %0d, reset asserted", trial));
       check(outputs() === RESET_OUTPUTS, $sformatf("trial %0d: outputs %b in reset", trial, outputs()));
       repeat (RESET_CLOCKS) begin
-        @(negedge clk);
+        after_falling_edge();
         check_known($sformatf("trial %0d, in reset", trial));
         check(outputs() === RESET_OUTPUTS, $sformatf("trial %0d: outputs %b in reset", trial, outputs()));
       end
@@ -160,7 +170,7 @@ module soacol_ctrl_reset_tb;
       comp = 1'bx;
       rst_n = 1'b1;
       repeat (RELEASED_CLOCKS) begin
-        @(negedge clk);
+        after_falling_edge();
         check_known($sformatf("trial %0d, released", trial));
       end
       check(done === 1'b1, $sformatf("trial %0d: no done %0d clocks after release", trial, RELEASED_CLOCKS));
@@ -177,18 +187,18 @@ module soacol_ctrl_reset_tb;
     for (int index = 0; index < 4; index++) begin
       start_state = 2'(index);
       for (int start = 0; start < STARTS_PER_STATE; start++) begin
-        @(negedge clk);
+        after_falling_edge();
         deposit(start_state, start == 0 ? 5'd0 : draw5(1'b0), start == 0 ? 3'd0 : 3'($random(seed)),
-                start == 0 ? 5'd0 : draw5(1'b0), draw(1'b0), draw(1'b0));
-        @(negedge clk);
+                start == 0 ? 5'd0 : draw5(1'b0), draw(1'b0), draw(1'b0), draw(1'b0));
+        after_falling_edge();
         check_known($sformatf("from state %b, one clock", start_state));
         if (start_state == UNUSED)
           check(dut.state === WAIT && outputs() === RESET_OUTPUTS,
                 $sformatf("state %b went to %b, outputs %b", start_state, dut.state, outputs()));
         else
-          check(dut.state !== UNUSED && !unknown(10'(dut.state)),
+          check(dut.state !== UNUSED && !unknown(11'(dut.state)),
                 $sformatf("state %b went to %b", start_state, dut.state));
-        repeat (RECOVERY_CLOCKS) @(negedge clk);
+        repeat (RECOVERY_CLOCKS) after_falling_edge();
         check(done === 1'b1 && !unknown(outputs()),
               $sformatf("from state %b: no done after %0d clocks, outputs %b", start_state, RECOVERY_CLOCKS, outputs()));
       end

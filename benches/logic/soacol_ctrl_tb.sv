@@ -5,10 +5,11 @@
 module soacol_ctrl_tb;
 
   localparam real PERIOD_NS     = 100.0;
-  localparam int  BIAS_CLOCKS   = 9;
-  localparam int  STEP_CLOCKS   = 5;
+  localparam int  BIAS_CLOCKS   = 6;
+  localparam int  STEP_CLOCKS   = 4;
   localparam int  PRESET_CLOCKS = 2;
   localparam int  STEPS         = 5;
+  localparam int  HANDOVER_LEAD = 6;
   localparam int  WAKE_CLOCKS   = BIAS_CLOCKS + STEPS * STEP_CLOCKS;
   localparam int  SAMPLES       = WAKE_CLOCKS + 6;
   localparam int  MAX_CODE      = 31;
@@ -36,7 +37,7 @@ module soacol_ctrl_tb;
   logic [1:0] synchroniser = 2'b00;
   logic       rst_n;
   logic       comp = 1'b0;
-  logic       cal, preset, strobe, done, run;
+  logic       cal, preset, strobe, done, run, arm;
   logic [4:0] trim;
 
   soacol_ctrl dut (
@@ -48,10 +49,17 @@ module soacol_ctrl_tb;
     .strobe (strobe),
     .trim   (trim),
     .done   (done),
-    .run    (run)
+    .run    (run),
+    .arm    (arm)
   );
 
   always #(PERIOD_NS / 2) clk = ~clk;
+
+  // Sample 1 ns after the falling edge, because strobe switches on that edge itself
+  task automatic next_sample();
+    @(negedge clk);
+    #1;
+  endtask
 
   // Synchronise pd as the column does
   always_ff @(posedge clk or posedge pd)
@@ -117,16 +125,26 @@ module soacol_ctrl_tb;
     end
   endtask
 
-  function automatic logic [9:0] outputs();
-    return {run, done, trim, strobe, preset, cal};
+  function automatic logic [10:0] outputs();
+    return {arm, run, done, trim, strobe, preset, cal};
   endfunction
 
-  function automatic string describe(input logic [9:0] value);
-    return $sformatf("cal %b preset %b strobe %b trim %b done %b run %b",
-                     value[0], value[1], value[2], value[7:3], value[8], value[9]);
+  function automatic string describe(input logic [10:0] value);
+    return $sformatf("cal %b preset %b strobe %b trim %b done %b run %b arm %b",
+                     value[0], value[1], value[2], value[7:3], value[8], value[9], value[10]);
   endfunction
 
-  localparam logic [9:0] RESET_OUTPUTS = {1'b1, 1'b0, 5'd0, 1'b0, 1'b1, 1'b0};
+  localparam logic [10:0] RESET_OUTPUTS = {1'b0, 1'b1, 1'b0, 5'd0, 1'b0, 1'b1, 1'b0};
+
+  // Check that strobe switches only on a falling clock edge, or falls in reset
+  realtime falling_edge_ns = -1.0;
+
+  always @(negedge clk) falling_edge_ns = $realtime;
+
+  always @(strobe)
+    if ($realtime > 0.0)
+      check($realtime == falling_edge_ns || (strobe === 1'b0 && rst_n === 1'b0),
+            $sformatf("strobe went %b at %.1f ns, last falling edge at %.1f ns", strobe, $realtime, falling_edge_ns));
 
   // Rebuild the trial codes from the decisions
   logic [4:0] trial [STEPS];
@@ -142,16 +160,17 @@ module soacol_ctrl_tb;
   endtask
 
   // Predict the outputs of clock n after release
-  function automatic logic [9:0] expected(input int n);
+  function automatic logic [10:0] expected(input int n);
     int s, k;
     if (n < BIAS_CLOCKS)
       return RESET_OUTPUTS;
     if (n < WAKE_CLOCKS) begin
       s = (n - BIAS_CLOCKS) / STEP_CLOCKS;
       k = (n - BIAS_CLOCKS) % STEP_CLOCKS;
-      return {1'b1, 1'b0, trial[s], 1'(k == STEP_CLOCKS - 1), 1'(k < PRESET_CLOCKS), 1'b1};
+      return {1'(n >= WAKE_CLOCKS - HANDOVER_LEAD), 1'b1, 1'b0, trial[s], 1'(k == STEP_CLOCKS - 1),
+              1'(k < PRESET_CLOCKS), 1'b1};
     end
-    return {1'b0, 1'b1, final_code, 1'b0, 1'b0, 1'b1};
+    return {1'b1, 1'b0, 1'b1, final_code, 1'b0, 1'b0, 1'b1};
   endfunction
 
   // Drive reset
@@ -182,22 +201,22 @@ module soacol_ctrl_tb;
     #1;
     check(outputs() === RESET_OUTPUTS, $sformatf("%s: outputs on reset assertion, %s", label, describe(outputs())));
     repeat (clocks) begin
-      @(negedge clk);
+      next_sample();
       check(outputs() === RESET_OUTPUTS, $sformatf("%s: outputs in reset, %s", label, describe(outputs())));
     end
   endtask
 
   // Release reset, record one wake and check it
-  logic [9:0] observed [SAMPLES];
+  logic [10:0] observed [SAMPLES];
 
   task automatic wake(input timing_t timing, input bit exact_code, input string label);
     int lead, mismatches, first_bad, alignment, best, best_bad;
-    int strobes, search_presets, first_cal, first_done, distance;
+    int strobes, search_presets, first_cal, first_done, first_arm, armed, distance;
 
     decisions = 0;
     release_reset(timing);
     for (int i = 0; i < SAMPLES; i++) begin
-      @(negedge clk);
+      next_sample();
       observed[i] = outputs();
     end
     check(decisions == STEPS, $sformatf("%s: %0d comparator strobes in the wake", label, decisions));
@@ -232,9 +251,13 @@ module soacol_ctrl_tb;
     search_presets = 0;
     first_cal = -1;
     first_done = -1;
+    first_arm = -1;
+    armed = 0;
     for (int i = 0; i < SAMPLES; i++) begin
       if (observed[i][0] === 1'b1 && first_cal < 0) first_cal = i;
       if (observed[i][8] === 1'b1 && first_done < 0) first_done = i;
+      if (observed[i][10] === 1'b1 && first_arm < 0) first_arm = i;
+      if (observed[i][10] === 1'b1) armed++;
       if (observed[i][2] === 1'b1) strobes++;
       if (observed[i][1] === 1'b1 && observed[i][0] === 1'b1) search_presets++;
     end
@@ -244,6 +267,9 @@ module soacol_ctrl_tb;
           $sformatf("%s: search took %0d clocks", label, first_done - first_cal));
     check(strobes == STEPS && search_presets == STEPS * PRESET_CLOCKS,
           $sformatf("%s: %0d strobe and %0d preset clocks in the search", label, strobes, search_presets));
+    check(first_arm >= 0 && first_done - first_arm == HANDOVER_LEAD && armed == SAMPLES - first_arm,
+          $sformatf("%s: arm rose %0d clocks before done and stayed high in %0d of %0d clocks", label,
+                    first_done - first_arm, armed, SAMPLES - first_arm));
 
     // Compare the code with the comparator's trial codes and the ideal one
     for (int s = 0; s < STEPS; s++)
