@@ -13,27 +13,27 @@ rref vref_drive vref 50
 .include iref.inc
 .include reset_level.inc
 
-* pd falls at 1 us, the clock runs throughout
-vpd pd_drive 0 pwl 0 {vdd} 1u {vdd} 1.001u 0
+* pd falls 1 ns after a rising clock edge, the phase at which the synchroniser takes longest
+vpd pd_drive 0 pwl 0 {vdd} 2.35u {vdd} 2.351u 0
 rpd pd_drive pd 200
 vclk clk_drive 0 pulse 0 {vdd} 50n 1n 1n 49n 100n
 rclk clk_drive clk 200
 
-* row driver, 4 us rows, running during cal too
-* The rows are placed so that phi1 rises 30 ns before done, the worst phase: the hand-over then
-* waits a whole row.
-vsel sel_drive 0 pulse {vdd} 0 0.27u 2n 2n 0.1u 4u
+* row driver, the datasheet's row timing, running in power-down and during cal, the pixel in reset
+* from the start
+* phi1 rises 10 ns before arm, the worst phase: the hand-over then waits for the next phi1.
+vsel sel_drive 0 pulse {vdd} 0 0.29u 2n 2n 0.1u 4u
 rsel sel_drive sel 200
-vphi1 phi1_drive 0 pulse 0 {vdd} 0.52u 2n 2n 1u 4u
+vphi1 phi1_drive 0 pulse 0 {vdd} 0.54u 2n 2n 1u 4u
 rphi1 phi1_drive phi1 200
-vreset reset_drive 0 pulse 0 {vdd} 2.22u 2n 2n 3.5u 4u
+vreset reset_drive 0 pulse 0 {vdd} 2.74u 2n 2n 3.5u 4u
 rreset reset_drive rst_n 200
-vphi2 phi2_drive 0 pulse 0 {vdd} 1.62u 2n 2n 2.5u 4u
+vphi2 phi2_drive 0 pulse 0 {vdd} 1.64u 2n 2n 2.5u 4u
 rphi2 phi2_drive phi2 200
 
-* photodiode, lit during the integration that row 2 reads
+* photodiode, lit between the reset before row 2 and its signal sample
 .include photodiode.inc
-iphoto pix 0 pwl 0 0 6.32u 0 6.33u 5.57n 9.49u 5.57n 9.5u 0
+iphoto pix 0 pwl 0 0 6.8u 0 6.81u 6.54n 9.49u 6.54n 9.5u 0
 
 * 255 unselected rows and the next stage
 xrows_follower vdd vdd rows vss sg13_lv_nmos w=2u l=0.5u ng=1 m=255
@@ -48,7 +48,7 @@ iunbalance out vss dc 0
 * The sf crossing (sf, -40 C, 1.32 V) also needs chgtol=1e-16, which doubles a run, so
 * crossings/soacol_crossings.toml sets it and sign-off runs with the default.
 .option gmin=1e-11
-.tran 2n 16.5u 0 1n
+.tran 2n 16.2u 0 1n
 .save v(out) v(pix) v(vref) v(ready) v(pd) v(xcolumn.done) v(xcolumn.cal) v(xcolumn.strobe) v(xcolumn.trim0) v(xcolumn.trim1) v(xcolumn.trim2) v(xcolumn.trim3) v(xcolumn.trim4) v(col) v(iref) v(xcolumn.xamp.xota.vbp) v(xcolumn.xamp.xota.vcp) v(xcolumn.xamp.xota.vcn) v(xcolumn.xamp.xdac.vbd)
 
 .control
@@ -61,15 +61,15 @@ run
 * row 2 is lit and is the first after the hand-over, row 3 is dark
 meas tran done_us when v(xcolumn.done)=0.6 rise=1
 meas tran ready_us when v(ready)=0.6 rise=1
-meas tran lit_reset find v(out) at=9.51u
-meas tran lit_amplified find v(out) at=12.11u
-meas tran lit_signal find v(pix) at=9.51u
-meas tran lit_level find v(pix) at=11.82u
-meas tran dark_reset find v(out) at=13.51u
-meas tran dark_amplified find v(out) at=16.11u
-meas tran dark_signal find v(pix) at=13.51u
-meas tran dark_level find v(pix) at=15.82u
-meas tran vref_row find v(vref) at=9.51u
+meas tran lit_reset find v(out) at=9.53u
+meas tran lit_amplified find v(out) at=12.13u
+meas tran lit_signal find v(pix) at=9.53u
+meas tran lit_level find v(pix) at=11.84u
+meas tran dark_reset find v(out) at=13.53u
+meas tran dark_amplified find v(out) at=16.13u
+meas tran dark_signal find v(pix) at=13.53u
+meas tran dark_level find v(pix) at=15.84u
+meas tran vref_row find v(vref) at=9.53u
 let gain = ((lit_reset - lit_amplified) - (dark_reset - dark_amplified))/((lit_level - lit_signal) - (dark_level - dark_signal))
 let wake_offset_mv = 1000*(lit_reset - vref_row)
 print offset gain wake_offset_mv

@@ -9,6 +9,9 @@ import sar
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
+# The specification sets active power at the typical corner
+ACTIVE_CORNERS = ("tt",)
+
 # Count what the reset level and well pins deliver, whichever way it flows
 PIN_CURRENTS = ("meas tran rst_pin avg i(vrst_src) from={start} to={end}\n"
                 "meas tran well_pin avg i(vwell_src) from={start} to={end}")
@@ -43,6 +46,12 @@ def main():
     figures = {"down_ua": 1e6 * (-values["down_current"] + abs(values["rst_pin"]) + abs(values["well_pin"]))}
     print(f"power: {figures['down_ua']:.4f} uA in power-down", file=sys.stderr)
 
+    # Take the active power only where a row judges it, because the wake deck is a whole column run
+    if env["SIGNOFF_CORNER"] not in ACTIVE_CORNERS:
+        print(f"power: no active deck at {env['SIGNOFF_CORNER']}, which has no active-power row", file=sys.stderr)
+        report(figures)
+        return
+
     # Wake with the co-simulated controller and average one whole dark row after the hand-over
     link = folder / "soacol_ctrl.vvp"
     link.unlink(missing_ok=True)
@@ -52,17 +61,20 @@ def main():
     active = column_body(view)
     active += ("\n.tran 2n 16.6u\n.save i(vdd) i(vrst_src) i(vwell_src) v(ready) v(vrst) v(vwell)\n.control\nrun\n"
                "meas tran ready_at when v(ready)=0.6 rise=1\n"
-               f"{PIN_CURRENTS.format(start='12.52u', end='16.52u')}\n"
-               "meas tran rst_level avg v(vrst) from=12.52u to=16.52u\nmeas tran well_level avg v(vwell) from=12.52u to=16.52u\n"
-               "meas tran active_current avg i(vdd) from=12.52u to=16.52u\n.endc\n")
+               f"{PIN_CURRENTS.format(start='12.54u', end='16.54u')}\n"
+               "meas tran rst_level avg v(vrst) from=12.54u to=16.54u\nmeas tran well_level avg v(vwell) from=12.54u to=16.54u\n"
+               "meas tran active_current avg i(vdd) from=12.54u to=16.54u\n.endc\n")
     values = simulate(env, "active", active)
-    if not values.get("ready_at", 0) < 12.52e-6:
+    if not values.get("ready_at", 0) < 12.54e-6:
         raise SystemExit("power: the column was not released before the row that is averaged")
     pins = abs(values["rst_pin"]) * values["rst_level"] + abs(values["well_pin"]) * values["well_level"]
     figures["active_uw"] = 1e6 * (-values["active_current"] * vdd + pins)
     figures["pins_uw"] = 1e6 * pins
     print(f"power: {figures['active_uw']:.2f} uW in the row after the hand-over", file=sys.stderr)
+    report(figures)
 
+
+def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -9,7 +9,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BITS = 5
 MIDSCALE = 1 << (BITS - 1)
-STEP_NS = {"preset": 200, "integrate": 200, "strobe": 100}
+# The strobe rises on the clock's falling edge, and the controller takes the decision at the next
+# rising edge, half a clock later
+STEP_NS = {"preset": 200, "integrate": 150, "strobe": 100, "decide": 50}
 LIT_STEP = 0.15
 ROWS = 255
 PHOTODIODE = f".include {ROOT}/benches/photodiode.inc"
@@ -122,7 +124,7 @@ def step_stimulus(vdd):
         PHOTODIODE,
         f".tran 1n {strobe_end + 50}n",
         ".control\nrun",
-        f"meas tran decision find v(decision) at={strobe_end + 40}n",
+        f"meas tran decision find v(decision) at={strobe_start + STEP_NS['decide'] - 1}n",
         f"meas tran integrated find v(out) at={strobe_start}n",
         ".endc",
     ])

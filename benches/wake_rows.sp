@@ -13,26 +13,26 @@ rref vref_drive vref 50
 .include iref.inc
 .include reset_level.inc
 
-* pd falls at 1 us, the clock runs throughout
-vpd pd_drive 0 pwl 0 {vdd} 1u {vdd} 1.001u 0
+* pd falls 1 ns after a rising clock edge, the clock runs throughout
+vpd pd_drive 0 pwl 0 {vdd} 2.35u {vdd} 2.351u 0
 rpd pd_drive pd 200
 vclk clk_drive 0 pulse 0 {vdd} 50n 1n 1n 49n 100n
 rclk clk_drive clk 200
 
-* row driver, 4 us rows, running in power-down and during cal
-* The rows are placed so that phi1 rises 30 ns before done, the worst phase: the hand-over then
-* waits a whole row. The pixel stands for one row, whose last reset came in power-down: it is
+* row driver, the datasheet's row timing, running in power-down and during cal
+* The rows are placed so that phi1 rises 10 ns before arm, the worst phase: the hand-over then
+* waits for the next phi1. The pixel stands for one row, whose last reset came in power-down: it is
 * reset at the start and then only by its own reads, in the first three released rows. Its second
 * read has a reset after ready behind it, as a row has in the second frame after ready, and the
 * third read is the settled reference.
-vsel sel_drive 0 pulse {vdd} 0 0.27u 2n 2n 0.1u 4u
+vsel sel_drive 0 pulse {vdd} 0 0.29u 2n 2n 0.1u 4u
 rsel sel_drive sel 200
-vphi1 phi1_drive 0 pulse 0 {vdd} 0.52u 2n 2n 1u 4u
+vphi1 phi1_drive 0 pulse 0 {vdd} 0.54u 2n 2n 1u 4u
 rphi1 phi1_drive phi1 200
-vreset reset_drive 0 pwl 0 0 0.6u 0 0.602u {vdd} 9.72u {vdd} 9.722u 0 10.22u 0 10.222u {vdd}
-+ 13.72u {vdd} 13.722u 0 14.22u 0 14.222u {vdd} 17.72u {vdd} 17.722u 0 18.22u 0 18.222u {vdd}
+vreset reset_drive 0 pwl 0 0 0.6u 0 0.602u {vdd} 10.24u {vdd} 10.242u 0 10.74u 0 10.742u {vdd}
++ 14.24u {vdd} 14.242u 0 14.74u 0 14.742u {vdd} 18.24u {vdd} 18.242u 0 18.74u 0 18.742u {vdd}
 rreset reset_drive rst_n 200
-vphi2 phi2_drive 0 pulse 0 {vdd} 1.62u 2n 2n 2.5u 4u
+vphi2 phi2_drive 0 pulse 0 {vdd} 1.64u 2n 2n 2.5u 4u
 rphi2 phi2_drive phi2 200
 
 * photodiode, dark
@@ -49,7 +49,7 @@ iunbalance out vss dc 0
 * Limit the step to 1 ns and raise gmin to 10 pS, which keeps the comparator's regeneration from
 * stopping ngspice ('timestep too small') at ss, -40 C and 1.32 V.
 .option gmin=1e-11
-.tran 2n 20.5u 0 1n
+.tran 2n 20.2u 0 1n
 .save v(out) v(pix) v(vref) v(ready) v(pd) v(vwell) v(vrst) v(col)
 
 .control
@@ -60,19 +60,19 @@ run
 
 * pixel below its reset device's n-well in power-down, and its level when the wake starts
 let below = v(vwell) - v(pix)
-meas tran pd_margin_v min below from=0 to=1u
-meas tran pix_pd find v(pix) at=1u
+meas tran pd_margin_v min below from=0 to=2.351u
+meas tran pix_pd find v(pix) at=2.351u
 meas tran ready_us when v(ready)=0.6 rise=1
-meas tran rail_wake find v(vrst) at=9.72u
+meas tran rail_wake find v(vrst) at=10.24u
 
 * first read after ready, whose signal level comes from the reset in power-down
-meas tran first_amplified find v(out) at=12.11u
-meas tran first_vref find v(vref) at=12.11u
+meas tran first_amplified find v(out) at=12.13u
+meas tran first_vref find v(vref) at=12.13u
 
 * second read, the same dark row with a reset after ready behind it, and a third as the reference
-meas tran second_amplified find v(out) at=16.11u
-meas tran second_vref find v(vref) at=16.11u
-meas tran third_amplified find v(out) at=20.11u
+meas tran second_amplified find v(out) at=16.13u
+meas tran second_vref find v(vref) at=16.13u
+meas tran third_amplified find v(out) at=20.13u
 let pd_well_margin_mv = 1000*pd_margin_v
 let first_read_mv = 1000*(first_amplified - first_vref)
 let second_read_mv = 1000*(second_amplified - second_vref)

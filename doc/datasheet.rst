@@ -99,7 +99,7 @@ Ports
      - power-down, active high. It must be high while vdd ramps
    * - clk
      - input
-     - CMOS, 10 MHz
+     - CMOS, 10 MHz, 50 % duty cycle
      - controller clock. It may keep running in power-down
    * - rst_n, sel
      - input
@@ -124,7 +124,7 @@ Ports
    * - ready
      - output
      - CMOS, vdd
-     - high from the first rising phi1 after the trim, when the column is released
+     - high from the hand-over, at the first rising phi1 after arm and no earlier than done
 
 The row's reference drives vrst and vwell for every column of the row. Its output resistance must
 be at most 100 Ohm for 256 columns and its noise at most 20 nV/rtHz, and it must stay on in
@@ -199,11 +199,12 @@ A row takes 4 us. sel may stay high through the whole row.
      - 1.1 to 3.6 us
      - out falls from vref by the column gain times the pixel's swing
    * - sample of out
-     - before phi2 falls
-     - the next stage samples out. The amplifier settles to 0.1 % within 1 us of the reset edge
+     - 3.2 to 3.6 us
+     - the next stage samples out, at least 1 us after rst_n rises and before phi2 falls
 
-The column line's level follows the pixel through the follower, so out must be sampled by the next
-stage only after the settling time has passed since the end of rst_n.
+The column line's level follows the pixel through the follower, so out settles only after rst_n
+rises. It settles to 0.1 % within 1 us of the reset's falling edge (the settling figure below),
+and the sample window leaves that 1 us after the rising edge as well.
 
 Pixel and dark level
 --------------------
@@ -230,40 +231,49 @@ on vdd and are held reset from pd's rise until two clocks after its fall, so rea
 the falling pd until the hand-over after a power-down of any length.
 
 When pd falls, the header powers vddc. A two-flop synchroniser on vdd releases the controller's
-reset two clocks later. The controller waits 9 clocks for the bias nodes, then runs five search
-steps of 5 clocks each. In every step out is preset to vref for 2 clocks, integrates the residual
-offset open loop for 2 clocks, and the comparator is strobed in the 5th. After the last step the
-controller raises done and stops its own clock. The column is handed back to phi1 and phi2 at the
-next rising phi1, and ready rises with it.
+reset two clocks later. The controller waits 6 clocks for the bias nodes, then runs five search
+steps of 4 clocks each. In every step out is preset to vref for 2 clocks and integrates the
+residual offset open loop for 1.5 clocks. The comparator is strobed on the falling clock edge in
+the step's last clock, and its decision is taken at the rising edge that ends the step, so clk must
+have a duty cycle of 50 %. After the last step the controller raises done and stops its own clock.
+
+The column is handed back to phi1 and phi2 at the first rising phi1 after arm, which the controller
+raises 6 clocks before done, and never before done. A phi1 that rises in the 0.6 us before done is
+therefore handed over at done, with at least 0.4 us of its reset phase left, and any other at its
+own rising edge. ready rises with the hand-over. The worst row phase is phi1 rising just before arm,
+which waits 3.4 us after done for the next phi1.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Clocks
-     - Time after pd falls
+     - Time after pd falls, at most
    * - reset synchroniser
      - 2
-     - 0.15 us
+     - 0.2 us
    * - bias wait, preset high
-     - 9
-     - 1.05 us
-   * - search, 5 steps (2 preset, 2 integrate, 1 strobe)
-     - 25
-     - 3.55 us (done)
-   * - first rising phi1 after done
-     - up to one row
-     - up to 7.55 us (ready)
-   * - first row settled
+     - 6
+     - 0.8 us
+   * - search, 5 steps (2 preset, 1.5 integrate, 0.5 strobe)
+     - 20
+     - 2.8 us (done), arm 0.6 us earlier
+   * - hand-over at the first rising phi1 after arm
+     - up to 34
+     - 6.2 us (ready)
+   * - first row's reset ends (rst_n rises)
      -
-     - within 10 us
+     - 8.4 us
+   * - first row's sample window
+     -
+     - 9.4 to 9.8 us
 
 .. image:: plot_wake.png
    :alt: wake waveform with the trim code
 
-The plot shows the column bench at tt. pd falls at 1 us, cal is high during the search, and the
-code settles bit by bit from the top. The rows run freely during the wake, and phi1 rises 30 ns
-before done, the worst phase, so the column waits one whole row for its hand-over.
+The plot shows the column bench at tt. pd falls just after a rising clock edge, cal is high during
+the search, and the code settles bit by bit from the top. The rows run freely during the wake, and
+phi1 rises 10 ns before arm, the worst phase, so the column waits for the next phi1.
 
 Production trim procedure
 -------------------------

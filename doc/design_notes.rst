@@ -34,8 +34,10 @@ architecture, each for the reason given in its own note or here:
 - The pixel's reset PMOS is 0.15/0.5 um with its n-well on vwell, pix carries 55 fF of MIM to vss,
   and 1.5 fF of wiring from sel to pix takes back the follower's kick when sel falls (a dark level
   that holds at any edge).
-- The wake takes 2 synchroniser clocks, 9 bias clocks and 5 search steps of 5 clocks (2 preset,
-  2 integrate, 1 strobe), so done comes 3.55 us after pd falls (wake at the worst row phase).
+- The wake takes 2 synchroniser clocks, 6 bias clocks and 5 search steps of 4 clocks (2 preset,
+  1.5 integrate, the strobe on the falling edge), so done comes at most 2.8 us after pd falls. The
+  controller raises arm 6 clocks before done, and the hand-over takes the first rising phi1 after
+  arm, no earlier than done (wake with the datasheet's row timing).
 - The clock gate, the pd inverter, the reset synchroniser, the hand-over flop and the ready driver
   stay on vdd in power-down (ready after a short power-down). The controller's clock gate and the
   phase gates sit on vddc, and each vddc output that reaches the vdd domain has one NMOS clamp to
@@ -63,6 +65,40 @@ Two integrate clocks give the open-loop integration a gain of about 10 instead o
 bench still holds the offset after trim to 1.53 mV over 20 samples at each corner (worst at ss_cold,
 whole run). The wake at the worst row phase is 9.56 to 9.61 us at the three corners (column bench,
 whole run) and at most 9.69 us at the crossings.
+
+Wake with the datasheet's row timing
+------------------------------------
+The column bench drove rst_n low from 1.2 to 1.7 us into the row, half a microsecond before the
+datasheet's 1.7 to 2.2 us, and timed the wake to the first instant the released row had settled,
+not to the next stage's sample. With the datasheet's row timing, phi1 rising 10 ns before done and
+pd falling just after a rising clock edge, the first released row settled 10.016 us after pd fell
+at tt, 10.012 us at ss_cold, 10.045 us at ff_hot and 10.130 us at ss, 1.08 V, 105 C, and its
+sample window closed (phi2 falling) 11.19 us after pd fell (column bench, extracted core, signoff
+sim of the earlier controller). done came 3.55 us after pd, the hand-over waited up to a whole row
+for the next phi1, and the row's reset ends 2.2 us into it.
+
+Three changes shorten the wake. The bias wait is 6 clocks, because every bias node settles within
+0.67 us of pd falling (column bench, vcn at ss, 105 C), before the first integration starts 0.9
+to 1.0 us after it. A search step is 4 clocks. Preset stays 2 clocks, and the comparator is strobed on the
+falling edge of the step's last clock, so out integrates for 1.5 clocks and the comparator still
+has half a clock before the rising edge takes its decision. The controller raises arm 6 clocks
+before done, and the hand-over flop, clocked by phi1, takes arm in place of done. The column is
+released when that flop and done are both high, so a phi1 that rises in the 0.6 us before done is
+handed over at done with at least 0.4 us of its reset phase left, and the longest wait after done
+is 3.4 us. done comes 2.80 us after pd falls at the bench's clock phase, the first released row
+settles 8.61 to 8.73 us after it, and its sample window closes 9.79 us after it (column bench,
+extracted core, the three corners, ss at 1.32 V and -40 C, and ss at 1.08 V and 105 C, signoff
+sim). A row handed over at done, with 0.41 us of its phi1 left, follows its pixel through the next
+row's transfer within 0.01 mV at the three corners (rewake bench, extracted core, signoff sim).
+
+A preset of 1.5 clocks with 2 integrate clocks was also tried, with the preset cut on the falling
+edge. It held the trim's gain, but at ss, -40 C and 1.32 V the wake left the column 4.7 mV off, as
+the one-clock preset of the first cut had (column bench, extracted core, signoff sim), so the preset
+keeps its 2 clocks. The shorter integration lowers the gain ahead of the comparator from about 7.2
+to about 5.7 at ss_cold (trim bench, codes 16 and 24 of one sample), and the comparator's threshold
+weighs more in the residual. Over 20 samples at ss_cold the worst trimmed offset rose from 0.882 to
+1.378 mV (trim bench), and under the dose set from 1.153 to 1.327 mV (dose bench). The drift bench's
+worst, 1.506 mV at tt, did not move (signoff sim, extracted core).
 
 Trim drift with temperature
 ---------------------------

@@ -305,3 +305,8 @@ Review of the wake and the documents
      - medium
      - The hand-over flop and the ready driver moved to vdd, held by the synchronised reset
      - rewake bench (rows rewake_ready and rewake_released)
+   * - With the datasheet's row timing the first released row settled 10.13 us after pd (ss,
+       105 C) and was sampled 11.19 us after
+     - medium
+     - Six bias clocks, four-clock steps, and a hand-over armed 0.6 us before done
+     - column bench (rows wake_sample, wake_hot_low)

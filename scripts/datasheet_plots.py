@@ -25,6 +25,7 @@ DOC = ROOT / "doc"
 SAMPLES = 20
 DRAWN = ["soacol_ota", "soacol_sc", "soacol_dac"]
 SCRIPT = "scripts/datasheet_plots.py"
+PLOTS = ["transfer", "settling", "wake", "offset", "core"]
 
 
 class PlotError(Exception):
@@ -130,13 +131,14 @@ def plot_wake(folder):
     time = 1e6 * post.time_scale(data, path)
     vdd = float(np.max(data["v(pd)"]))
     code = sum((data[name] > vdd / 2).astype(int) << bit for bit, name in enumerate(bits))
+    pd_fall = time[np.flatnonzero(data["v(pd)"] < vdd / 2)[0]]
 
     figure, axes = plt.subplots(3, 1, figsize=(6.5, 6), sharex=True)
     axes[0].plot(time, data["v(out)"], label="out")
     axes[0].plot(time, data["v(vref)"], lw=0.8, label="vref")
     axes[0].set_ylabel("V")
     axes[0].legend(fontsize=7, loc="lower left")
-    axes[0].set_title("Wake at tt: pd falls at 1 us, first settled row after ready")
+    axes[0].set_title(f"Wake at tt: pd falls at {pd_fall:.2f} us, first settled row after ready")
     axes[1].step(time, code, where="post")
     axes[1].set_ylabel("trim code")
     axes[1].set_ylim(-1, 32)
@@ -209,22 +211,22 @@ def plot_core():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--cores", type=int, default=4, help="cores for the mismatch samples")
+    parser.add_argument("--only", nargs="*", choices=PLOTS, help="plots to make")
     args = parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
+    chosen = args.only or PLOTS
     try:
-        # Simulate
-        wake = simulate("column", "tt")
-        transfer = simulate("inl", "ss_cold")
-        settling = simulate("settle", "tt")
-        model = simulate("model", "tt")
-        trim = simulate("trim", "tt", samples=SAMPLES, cores=args.cores)
-
-        # Plot
-        plot_transfer(transfer)
-        plot_settling(settling)
-        plot_wake(wake)
-        plot_offset(trim, model)
-        plot_core()
+        # Simulate and plot
+        if "transfer" in chosen:
+            plot_transfer(simulate("inl", "ss_cold"))
+        if "settling" in chosen:
+            plot_settling(simulate("settle", "tt"))
+        if "wake" in chosen:
+            plot_wake(simulate("column", "tt"))
+        if "offset" in chosen:
+            plot_offset(simulate("trim", "tt", samples=SAMPLES, cores=args.cores), simulate("model", "tt"))
+        if "core" in chosen:
+            plot_core()
     except (PlotError, ValueError, KeyError) as error:
         print(f"datasheet_plots: error: {error}", file=sys.stderr)
         return 1

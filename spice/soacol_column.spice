@@ -4,7 +4,7 @@
 
 * controller supply
 xheader vdd vddc pd soacol_header
-xctrl vddc vss clock_ctrl reset_ctrl_n comp cal preset strobe trim0 trim1 trim2 trim3 trim4 done run soacol_ctrl
+xctrl vddc vss clock_ctrl reset_ctrl_n comp cal preset strobe trim0 trim1 trim2 trim3 trim4 done run arm soacol_ctrl
 
 * always-on clock gate and reset synchroniser
 xpd_inv pd_n pd vdd vss sg13g2_inv_1
@@ -15,11 +15,15 @@ xsync2 reset_ctrl_n sync2_n clock_on sync1 pd_n vdd vss sg13g2_dfrbp_1
 * controller clock gate
 xctrl_gate clock_ctrl clock_on run vddc vss sg13g2_lgcp_1
 
-* hand-over at the first rising phi1 after the trim
-* The release flop and the ready driver stay on vdd and are held by the synchronised reset, so
-* neither can follow vddc up when a short power-down leaves it partly charged.
-xrelease released released_n phi1 done reset_ctrl_n vdd vss sg13g2_dfrbp_1
-xready ready released vdd vss sg13g2_buf_1
+* hand-over at the first rising phi1 after arm, once done
+* arm rises 6 clocks before done, so a phi1 that rises in that time is handed over at done with at
+* least 0.4 us of its reset phase left, and no wake waits a whole row after done.
+* The hand-over cells and the ready driver stay on vdd and are held by the synchronised reset, so
+* none can follow vddc up when a short power-down leaves it partly charged.
+xhandover armed armed_n phi1 arm reset_ctrl_n vdd vss sg13g2_dfrbp_1
+xrelease released_n armed done vdd vss sg13g2_nand2_1
+xreleased released released_n vdd vss sg13g2_inv_1
+xready ready released_n vdd vss sg13g2_inv_1
 
 * switch phases
 xphase_reset amp_reset phi1 released vddc vss sg13g2_and2_1
@@ -40,6 +44,7 @@ xclamp_cal amp_cal pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xclamp_preset amp_preset pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xclamp_line amp_line pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xclamp_done done pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xclamp_arm arm pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * analog
 xpixel vdd vrst vwell pix rst_n sel col vss soacol_pixel

@@ -37,36 +37,41 @@ there would leak at 105 C.
 | vrst | input | 0.95 V pixel reset level from the row's reference (at most 100 Ohm for 256 columns, 20 nV/rtHz), driven in power-down too |
 | vwell | input | vrst + 30 mV, n-well of the pixel's reset device, from the same reference; it carries only junction current |
 | pd | input | power-down, active high. It must be high while vdd ramps |
-| clk | input | controller clock, 10 MHz, may keep running in power-down |
+| clk | input | controller clock, 10 MHz with a 50 % duty cycle, may keep running in power-down |
 | rst_n, sel | input | pixel reset (active low) and row select, edges of 2 to 100 ns |
 | phi1, phi2 | input | amplifier reset with the signal sample, then amplify. Cs is on the line only while one of them is high |
 | pix | inout | integrating node, where the photodiode attaches |
 | col | inout | column line, where the other 255 rows of the column attach |
 | out | output | column output into the next stage (1 pF) |
-| ready | output | high from the first rising phi1 after the trim, when the column is released |
+| ready | output | high from the hand-over, when the column is released, at the first rising phi1 after arm and no earlier than done |
 
 ## Timing
 
-A row takes 4 us: phi1 (1 us) resets the amplifier and samples the signal level on Cs, rst_n then
-pulses low for 0.5 us, and out falls from vref by 2.2 A_sf (V_reset - V_signal) during phi2. The
-pixel resets to vrst, and the edges of rst_n and sel leave pix below vwell, the well of its reset
-device. sel may stay high through the whole row. The row driver may keep running
+A row takes 4 us: phi1 (0 to 1.0 us) resets the amplifier and samples the signal level on Cs,
+rst_n pulses low from 1.7 to 2.2 us, and out falls from vref by 2.2 A_sf (V_reset - V_signal)
+during phi2 (1.1 to 3.6 us). The next stage samples out from 3.2 us, 1 us after rst_n rises, until
+phi2 falls. The pixel resets to vrst, and the edges of rst_n and sel leave pix below vwell, the
+well of its reset device. sel may stay high through the whole row. The row driver may keep running
 in power-down, but the first frame after ready must be discarded: a row is valid once its previous
 reset came after ready, which is the first row of the second frame after ready.
 
-From a falling pd the controller waits 2 clocks for its synchronised reset, 9 clocks for the bias
-nodes, and 25 clocks for the five search steps (2 preset, 2 integrate and 1 strobe clock each).
-done then rises 3.55 us after pd falls, and the controller stops its own clock. The column is
-handed back to phi1 and phi2 at the next rising phi1, so the worst row phase (phi1 rising just
-before done) costs one whole row. The column bench runs at that phase.
+From a falling pd the controller waits 2 clocks for its synchronised reset, 6 clocks for the bias
+nodes, and 20 clocks for the five search steps (2 preset and 1.5 integrate clocks each, the
+comparator strobed on the falling edge of the last). done then rises at most 2.8 us after pd falls,
+and the controller stops its own clock. It raises arm 6 clocks before done, and the column is
+handed back to phi1 and phi2 at the first rising phi1 after arm, no earlier than done. A phi1 that
+rises in the 0.6 us before done is handed over at done with at least 0.4 us of its reset phase
+left, so the worst row phase, phi1 rising just before arm, waits 3.4 us after done. The column
+bench runs at that phase, with pd falling just after a rising clock edge.
 
-| Step | Clocks | Time after pd falls |
+| Step | Clocks | Time after pd falls, at most |
 | --- | --- | --- |
-| reset synchroniser | 2 | 0.15 us |
-| bias wait | 9 | 1.05 us |
-| search, 5 steps | 25 | 3.55 us |
-| first rising phi1 after done | up to one row | up to 7.55 us |
-| first row settled | | within 10 us |
+| reset synchroniser | 2 | 0.2 us |
+| bias wait | 6 | 0.8 us |
+| search, 5 steps | 20 | 2.8 us (done), arm 0.6 us earlier |
+| hand-over at the first rising phi1 after arm | up to 34 | 6.2 us (ready) |
+| first row settled | | 8.73 us (column bench) |
+| first row's sample window | | 9.4 to 9.8 us |
 
 A code found at one temperature holds the offset within 2 mV over a change of at least 60 C (the
 drift bench's trim_tolerance row). Cycle pd to trim again once the die temperature has moved by
@@ -176,9 +181,9 @@ configurations, and the pending list):
     make test
 
 Run each block's shortest bench at the crossings of the ranges that the three corners leave out
-(outside CI, two benches at a time, several hours, most of it the column bench, because the crossings
-set a charge tolerance of 0.1 fC that the sf crossing needs). The record goes to `doc/crossings.csv`,
-and `--only` and `--corners` pick benches and crossings:
+(outside CI, two runs at a time unless `--jobs` says more, several hours, most of it the column and
+rewake benches, because the crossings set a charge tolerance of 0.1 fC that the sf crossing needs).
+The record goes to `doc/crossings.csv`, and `--only` and `--corners` pick benches and crossings:
 
     make crossings
     python3 scripts/crossings.py --only column --corners sf_cold_high
