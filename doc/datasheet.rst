@@ -174,10 +174,11 @@ Each block's shortest bench was also run at ten crossings of these ranges: ss an
 devices with bcs passives at -40 C and 1.08 V, and the mixed corners sf (slow NMOS, fast PMOS, wcs
 passives) and fs (fast NMOS, slow PMOS, bcs passives), each at -40 C and 1.32 V and at 105 C and
 1.08 V (``make crossings``, record in doc/crossings.csv). The pixel, frame, supply-step, settling,
-loop and noise benches met their rows at all ten with the present pixel and reset level pins. The
-inl, trim and column benches last ran there before the reset level became a pin, and worked at all
-ten.
-The crossing of ss, -40 C and 1.32 V is kept as a row of its own (wake_cold_high).
+loop, noise, trim, column and rewake benches met their rows at all ten with the present pixel,
+reset level pins and wake. The inl bench last ran there before the reset level became a pin, and
+worked at all ten.
+The crossings of ss at -40 C and 1.32 V and of ss at 105 C and 1.08 V are kept as wake rows of their
+own (wake_cold_high, wake_hot_low and wake_sample_hot_low).
 
 Row timing
 ----------
@@ -312,7 +313,7 @@ Results
 Every figure names the run that made it and says whether it comes from the model, the schematic
 or the extracted layout. "Extracted core" means that soacol_ota, soacol_sc and soacol_dac are
 simulated from their extracted layout and the other cells from their schematics. The figures are
-from the clean-clone run of .ci/run on commit 2c2ae3b that the README names.
+from the clean-clone run of .ci/run on commit ed3df35 that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -325,24 +326,44 @@ from the clean-clone run of .ci/run on commit 2c2ae3b that the README names.
      - Run and source
    * - Column gain, typical
      - 1.65 to 2.0 V/V
-     - 1.773
+     - 1.778
      - tt
      - column bench, extracted core
    * - Column gain, every corner
      - 1.55 to 2.05 V/V
-     - 1.763 to 1.773
+     - 1.768 to 1.778
      - all
      - column bench, extracted core
    * - Power-down to the first settled row, worst row phase
      - 10 us
-     - 9.47 us
+     - 8.644 us
      - ff_hot
+     - column bench, extracted core
+   * - Power-down to the end of that row's sample window (phi2 falling)
+     - 10 us
+     - 9.791 us
+     - all
      - column bench, extracted core
    * - Power-down to the first settled row at ss, -40 C, 1.32 V
      - 10 us
-     - 9.42 us
+     - 8.595 us
      - ss_cold, 1.32 V
      - column bench, extracted core
+   * - Power-down to the first settled row at ss, 105 C, 1.08 V, and to its sample window's end
+     - 10 us
+     - 8.730 us, 9.791 us
+     - ss_cold, 105 C
+     - column bench, extracted core
+   * - ready below vdd/2 from pd's fall after a two-clock power-down until the hand-over, margin
+     - 0 mV
+     - 539.6 mV
+     - ss_cold
+     - rewake bench, extracted core
+   * - Row handed over at done with 0.41 us of phi1 left, against the next row's transfer
+     - 0.37 mV
+     - 0.0081 mV
+     - tt
+     - rewake bench, extracted core
    * - Phase margin, amplify phase
      - 60 deg
      - 89.0 deg
@@ -365,8 +386,8 @@ from the clean-clone run of .ci/run on commit 2c2ae3b that the README names.
      - inl bench, extracted core
    * - Input-referred offset after trim, 20 samples
      - 2 mV
-     - 0.882 mV
-     - ss_cold
+     - 1.407 mV
+     - tt
      - trim bench, extracted core
    * - Input-referred offset before trim, 20 samples (reported)
      -
@@ -390,13 +411,13 @@ from the clean-clone run of .ci/run on commit 2c2ae3b that the README names.
      - power bench, extracted core, co-simulated controller
    * - Power-down supply current, clk running, pins counted
      - 1 uA
-     - 0.530 uA
+     - 0.604 uA
      - ff_hot
      - power bench, extracted core, controller on transistors
    * - Offset after recalibration under the dose set, 20 samples
      - 2 mV
-     - 1.153 mV
-     - ss_cold
+     - 1.540 mV
+     - tt
      - dose bench, extracted core
    * - Gain shift under the dose set
      - 1 %
@@ -460,7 +481,7 @@ from the clean-clone run of .ci/run on commit 2c2ae3b that the README names.
      - model bench, model and extracted core
    * - Fixed-pattern noise after trim, 256 model columns (stretch)
      - 0.5 mV
-     - 0.415 mV
+     - 0.459 mV
      - ff_hot
      - model bench, model
    * - Controller testbench, failed checks
@@ -475,7 +496,7 @@ from the clean-clone run of .ci/run on commit 2c2ae3b that the README names.
      - logic bench, Icarus
    * - Controller setup and hold slack, slow and fast, 5 % derate
      - 0 ns
-     - 78.3 ns, 0.120 ns
+     - 28.98 ns, 0.113 ns
      -
      - flow bench, routed
    * - Controller routing violations
@@ -535,9 +556,9 @@ model's column gain with one transistor run of a dark and a lit row.
      - 0.513 mV
      - 0.674 mV
    * - Fixed-pattern noise after trim, 256 columns
-     - 0.404 mV
-     - 0.346 mV
-     - 0.415 mV
+     - 0.432 mV
+     - 0.370 mV
+     - 0.459 mV
    * - Sampled kT/C of Cs and Cf at the output
      - 162 uV
      - 136 uV
@@ -559,8 +580,8 @@ offsets of the 20 samples lie within the model's 3 sigma. Records too long for C
 model (``make model-transfer`` and ``make model-trim``): doc/model_transfer.csv holds the transfer
 from dark to the end of the linear range, and doc/model_trim.csv the trim of 1,000 model columns.
 
-Both records were made at tt, before the reset level became a pin and the pixel node grew, and
-have not been made again since. The transfer is linear within 1 % over 330 mV of pixel swing, and
+Both records were made at tt, before the reset level became a pin, the pixel node grew and the
+search's integration was cut to 1.5 clocks, and have not been made again since. The transfer is linear within 1 % over 330 mV of pixel swing, and
 its INL over 200 mV is 0.047 %. Over 1,000 model columns the residual after trim is 0.413 mV rms
 with a mean of -0.32 mV, and the worst column is at -1.06 mV. The search used codes 7 to 25 and
 never reached an end of the range.
@@ -571,7 +592,7 @@ The dose set moves the thresholds of the pixel and OTA input devices by -30 mV w
 drain-source leakage each, of the mirror devices by -4 mV with 30 nA, and of every PMOS by +5 mV.
 The offset that these shifts leave is removed by the next wake. The leakage of the 255 unselected
 rows takes 7.65 uA from the follower's current, which moves the column gain.
-The trim removes the offset under the dose set to within 1.153 mV (dose bench, 20 samples, ss_cold),
+The trim removes the offset under the dose set to within 1.540 mV (dose bench, 20 samples, tt),
 and the gain moves by 0.912 % at most (ss_cold), against 1 %. The model gives a shift of 0.55 to
 0.65 % from the follower's current alone.
 
@@ -587,6 +608,9 @@ Known limits
   ngspice ('timestep too small') at a clock edge soon after pd falls when it drives the column,
   although its netlist checks clean and it runs alone. Its leakage once stopped is about 15 nA at tt
   and is left out of the active figure.
+- The search integrates for 1.5 clocks a step so that the wake fits 10 us at the worst row phase.
+  The comparator's threshold then weighs more, and the worst trimmed offset is 1.41 mV (1.54 mV
+  under the dose set) against 2 mV, where 2 integrate clocks gave 0.88 and 1.15 mV.
 - The trim residual is not held within one DAC step. The comparator's threshold divided by the
   integration gain adds to the quantisation, so the residual can exceed a step and fall on either
   side. The offset row bounds it.
@@ -618,6 +642,7 @@ cells.
 Plots
 -----
 Every plot is made by scripts/datasheet_plots.py (``make datasheet-plots``) from fresh simulations,
-and names its run at its foot. The plots in this revision were made before the reset rail became a
-divider and before the reset level became a pin, and have not been made again since, so their
-figures differ from the results table.
+and names its run at its foot. The wake plot was made from the column bench of this revision
+(``scripts/datasheet_plots.py --only wake``). The other plots were made before the reset rail
+became a divider and before the reset level became a pin, and have not been made again since, so
+their figures differ from the results table.

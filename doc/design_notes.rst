@@ -98,7 +98,14 @@ keeps its 2 clocks. The shorter integration lowers the gain ahead of the compara
 to about 5.7 at ss_cold (trim bench, codes 16 and 24 of one sample), and the comparator's threshold
 weighs more in the residual. Over 20 samples at ss_cold the worst trimmed offset rose from 0.882 to
 1.378 mV (trim bench), and under the dose set from 1.153 to 1.327 mV (dose bench). The drift bench's
-worst, 1.506 mV at tt, did not move (signoff sim, extracted core).
+worst, 1.506 mV at tt, did not move (signoff sim, extracted core). Over the three corners the
+clean-clone run on ed3df35 gives 1.407 mV after trim and 1.540 mV under the dose set, both at tt.
+
+The first version of the new column bench started with rst_n high, so the pixel's first reset
+fell inside the power bench's power-down window and drew its charge through vrst and the line. The
+power-down figure read 0.84 uA at tt and 0.88 uA at ff_hot (power bench, signoff sim). The bench
+now holds the pixel in reset from the start, as the earlier bench did, and reads 0.020 and
+0.604 uA.
 
 Trim drift with temperature
 ---------------------------
@@ -571,7 +578,8 @@ until two clocks after its fall, by which time the controller has been reset and
 done has an NMOS clamp of its own because it now reaches the vdd domain. Over the second wake ready
 stays within 0.07 mV of vss and the flop's output within 9 mV at the three corners (rewake bench,
 extracted core). The two cells add about 70 nA at ff_hot in power-down (power bench, 0.598 uA against
-0.530 uA before, extracted core).
+0.530 uA before, extracted core, signoff sim). With the hand-over cells that the wake with the
+datasheet's row timing added, the clean-clone run on ed3df35 gives 0.604 uA.
 
 Comparator latch loading
 ------------------------

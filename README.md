@@ -79,73 +79,82 @@ more than 60 C since the last wake.
 
 ## Results
 
-Every figure below is from the clean-clone run of `.ci/run` on commit 2c2ae3b (73 minutes on 8 cores), which gave the same figures as an earlier whole run of
-`make test` on a248d70. The commits after 2c2ae3b change only documents, the crossings record and the wire drawing of
-the pixel's schematic, whose netlist is unchanged. The run executes `signoff run` on both configurations at tt,
+Every figure below is from the clean-clone run of `.ci/run` on commit ed3df35 (46 minutes on 8
+cores). The commits after ed3df35 change only documents and the crossings record. The run executes `signoff run` on both configurations at tt,
 ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The amplifier core (soacol_ota,
 soacol_sc, soacol_dac) is simulated from its extracted layout in every bench, and the pixel, sink,
 comparator, header and the always-on kit cells from their schematics, so each figure is marked
 extracted core. The model figures come from soacol/model.py with parameters from block
 simulations at the same corner. soacol ended with `SIGNOFF OPEN`, with only the pending row noise_margin failing, and
-soacol_core with `SIGNOFF PASS`. The rows from 'Wake at ss' down are the project's own.
+soacol_core with `SIGNOFF PASS`. The rows from 'Wake at ss, -40 C' down are the project's own.
 
 | Row | Limit | Figure (worst) | Corner | Source | Status |
 | --- | --- | --- | --- | --- | --- |
-| Column gain, typical | 1.65 to 2.0 V/V | 1.773 | tt | column bench, extracted core | met |
-| Column gain, every corner | 1.55 to 2.05 V/V | 1.763 to 1.773 | all | column bench, extracted core | met |
-| Wake, power-down to the first settled row at the worst row phase | 10 us | 9.47 us | ff_hot | column bench, extracted core | met |
+| Column gain, typical | 1.65 to 2.0 V/V | 1.778 | tt | column bench, extracted core | met |
+| Column gain, every corner | 1.55 to 2.05 V/V | 1.768 to 1.778 | all | column bench, extracted core | met |
+| Wake, power-down to the first settled row at the worst row phase | 10 us | 8.644 us | ff_hot | column bench, extracted core | met |
 | Phase margin, amplify phase | 60 deg | 89.0 deg | ff_hot | loop bench, extracted core | met |
 | Readout noise, .noise estimate plus kT/C, reset level pin counted | 600 uV | 564.0 uV | ff_hot | noise bench, extracted core | met |
 | Linear range (INL within 1 %) | 200 mV | 285.1 mV | ss_cold | inl bench, extracted core | met |
 | INL over 200 mV | 1 % | 0.037 % | ss_cold | inl bench, extracted core | met |
-| Offset after trim, 20 samples | 2 mV | 0.882 mV | ss_cold | trim bench, extracted core | met |
+| Offset after trim, 20 samples | 2 mV | 1.407 mV | tt | trim bench, extracted core | met |
 | Offset before trim, 20 samples (reported) | none | 5.71 mV | | trim bench, extracted core | reported |
 | Settling to 0.1 % into 1 pF | 1000 ns | 737.7 ns | ff_hot | settle bench, extracted core | met |
 | Active power, pins counted | 100 uW | 73.3 uW | tt | power bench, extracted core | met |
-| Power-down current, pins counted | 1 uA | 0.530 uA | ff_hot | power bench, extracted core | met |
-| Offset after recalibration under dose, 20 samples | 2 mV | 1.153 mV | ss_cold | dose bench, extracted core | met |
+| Power-down current, pins counted | 1 uA | 0.604 uA | ff_hot | power bench, extracted core | met |
+| Offset after recalibration under dose, 20 samples | 2 mV | 1.540 mV | tt | dose bench, extracted core | met |
 | Gain shift under dose | 1 % | 0.912 % | ss_cold | dose bench, extracted core | met |
 | Model against transistors, column gain | 2 % | 0.574 % | ff_hot | model bench, model and extracted core | met |
 | Strike recovery (stretch) | 500 ns | 484.6 ns | ff_hot | strike bench, extracted core | met |
-| Fixed-pattern noise after trim, 256 model columns (stretch) | 0.5 mV | 0.415 mV | ff_hot | model bench, model | met |
+| Fixed-pattern noise after trim, 256 model columns (stretch) | 0.5 mV | 0.459 mV | ff_hot | model bench, model | met |
 | Controller testbench, failed checks | 0 | 0 | | logic bench, Icarus | met |
 | Controller outputs unknown after reset | 0 | 0 | | logic bench, Icarus | met |
-| Controller setup slack, slow and fast, 5 % derate | 0 ns | 78.3 ns | | flow bench, routed | met |
-| Controller hold slack, slow and fast, 5 % derate | 0 ns | 0.120 ns | | flow bench, routed | met |
+| Controller setup slack, slow and fast, 5 % derate | 0 ns | 28.98 ns | | flow bench, routed | met |
+| Controller hold slack, slow and fast, 5 % derate | 0 ns | 0.113 ns | | flow bench, routed | met |
 | Controller routing violations | 0 | 0 | | flow bench, routed | met |
 | Settling of the amplifier core alone into 1 pF | 1000 ns | 639.8 ns | ss_cold | settle bench of soacol_core, extracted | met |
 | Offset with the code trimmed at the other temperature limit, 20 samples | 2 mV | 1.506 mV | tt | drift bench, extracted core | met |
 | Temperature change that a code found at 27 C tolerates, 20 samples | 60 C | 67 C (the whole range) | tt | drift bench, extracted core | met |
-| Wake at ss, -40 C and 1.32 V | 10 us | 9.42 us | ss_cold at 1.32 V | column bench, extracted core | met |
-| Offset after trim without mismatch | 2 mV | 0.137 mV | ss_cold | trim bench, extracted core | met |
+| Wake at ss, -40 C and 1.32 V | 10 us | 8.595 us | ss_cold at 1.32 V | column bench, extracted core | met |
+| Wake to the end of the first released row's sample window (phi2 falling) | 10 us | 9.791 us | all | column bench, extracted core | met |
+| Wake at ss, 105 C and 1.08 V | 10 us | 8.730 us | ss_cold at 105 C | column bench, extracted core | met |
+| Sample window's end at ss, 105 C and 1.08 V | 10 us | 9.791 us | ss_cold at 105 C | column bench, extracted core | met |
+| Offset after trim without mismatch | 2 mV | 0.497 mV | ss_cold | trim bench, extracted core | met |
 | Readout noise, 10 % margin | 540 uV | 564.0 uV | ff_hot | noise bench, extracted core | pending |
 | Pixel below its reset device's well after reset, 2 and 100 ns edges | 0 mV | 26.4 mV | ff_hot, 2 ns | pixel bench, schematic | met |
 | Dark pixel drift over 10 us, 2 and 100 ns edges | 5 mV | 0.64 mV | ss_cold, 100 ns | pixel bench, schematic | met |
 | Pixel's own dark level over a frame, 2 and 100 ns edges | 10 mV | 7.47 mV | ff_hot, 100 ns | pixel_frame bench, schematic | met |
 | The same over 20 mismatch samples, 2 and 100 ns edges | 10 mV | 7.69 mV | ff_hot, 100 ns | pixel_frame bench, schematic | met |
 | Pixel below its well while its row is reset in power-down | 0 mV | 8.9 mV | tt | wake_rows bench, extracted core | met |
-| Second frame after a wake, row reset in power-down | 0.37 mV | 0.0098 mV | | wake_rows bench, extracted core | met |
+| Second frame after a wake, row reset in power-down | 0.37 mV | 0.0101 mV | ss_cold | wake_rows bench, extracted core | met |
 | Output error for a 10 mV step of vdd between a row's reset and read | 2 mV | 0.66 mV | ff_hot | supply bench, extracted core | met |
 | Settling, 10 % margin | 900 ns | 737.7 ns | ff_hot | settle bench, extracted core | met |
 | Active power, 10 % margin | 90 uW | 73.3 uW | tt | power bench, extracted core | met |
+| ready below vdd/2 after a release and a two-clock power-down, until the hand-over (margin) | 0 mV | 539.6 mV | ss_cold | rewake bench, extracted core | met |
+| Hand-over flop's output below vdd/2 over the same window (margin) | 0 mV | 535.0 mV | ss_cold | rewake bench, extracted core | met |
+| Row handed over at done with 0.41 us of phi1 left, against the next row's transfer | 0.37 mV | 0.0081 mV | tt | rewake bench, extracted core | met |
 
 The four planted faults (comparator inputs swapped, pixel follower drawn 5 um long, comparator sense
 inverted in the controller, a substrate tie of soacol_sc cut short in its layout) were each caught in that run by the row
 they aim at (offset_trimmed_nominal, model_gain, logic_bench and DRC). The comparator fault gave
-8.9 to 10.9 mV after trim against 2 mV.
+8.9 to 10.9 mV after trim against 2 mV, and the inverted sense 20,193 failed checks.
 
 At the ten crossings of the ranges (`make crossings`, outside CI) settling is 847.6 ns at most
 (ss_hot_low), the pixel's dark level over a frame 6.97 mV at most (ff_wcs), pix at least 23.3 mV
 below its well (ff_hot_low), the supply-step error 0.68 mV at most (fs_cold_high), the readout
-noise 559.1 uV at most (fs_hot_low) and the phase margin 88.2 deg at least (ff_cold_high). The inl,
-trim and column benches have not been run at the crossings since the reset level pins and the new
-pixel; their records in `doc/crossings.csv` are older.
+noise 559.1 uV at most (fs_hot_low) and the phase margin 88.2 deg at least (ff_cold_high). With the
+present wake the first released row settles 8.730 us after pd at most (ss_hot_low), its sample
+window ends 9.791 us after pd at every crossing, the trim without mismatch leaves 0.535 mV at most
+(fs_cold_high), ready keeps at least 539.6 mV below vdd/2 through a second wake, and a row handed
+over at done follows the next row's transfer within 0.068 mV (sf_hot_low). The inl bench has not
+been run at the crossings since the reset level pins and the new pixel, and its record in
+`doc/crossings.csv` is older.
 
-The clean-clone run took 73 minutes on 8 cores (real time of `.ci/run`, 521 CPU minutes). Most
-of it is spent on the column configuration's mismatch benches: the trim bench's 60 runs (19
-minutes of wall time), the dose bench's 63 runs (21 minutes), and the drift bench, then the
-wake_rows and column runs at the end. The drawn core's configuration runs beside it and takes
-about 2 minutes.
+The clean-clone run took 46 minutes on 8 cores (real time of `.ci/run`). Most of it is spent on the
+column configuration's mismatch benches (trim, dose and drift, 20 samples each) and on the whole
+column runs of the column, rewake, wake_rows and power benches. The power bench runs its wake deck
+only at tt, the corner of the active-power rows. The drawn core's configuration runs beside it and
+takes about 2 minutes.
 
 The active power is taken with the co-simulated controller, which draws no current once it has
 stopped, because the controller on transistors stops ngspice inside the column (see the design
@@ -153,8 +162,12 @@ notes and `signoff/pending`). Both power figures add what the vrst and vwell pin
 below 0.1 nW. The datasheet, `doc/datasheet.rst`, gives the ports, the timing, the reset level pins,
 the production trim procedure and the known limits. The wake figure is timed from the falling pd to
 the first released row whose output follows its pixel within 0.37 mV (0.1 % of the 370 mV span),
-and it is given only when the offset read after the wake is within 2 mV. The column bench
-unbalances the amplifier by 0.35 uA drawn from out for that purpose. The trim_tolerance row holds a
+and it is given only when the offset read after the wake is within 2 mV and ready rose in that
+row's phi1. The sample figure is the end of that row's sample window (phi2 falling), given only when
+out has settled by the window's start. The column bench unbalances the amplifier by 0.35 uA drawn
+from out for that purpose. The shorter search integration of the present wake raised the worst
+trimmed offset from 0.882 to 1.407 mV and under dose from 1.153 to 1.540 mV (design notes, wake with
+the datasheet's row timing). The trim_tolerance row holds a
 change of at least 60 C, which is the condition for cycling pd that the timing section gives.
 
 ## Drawn core
